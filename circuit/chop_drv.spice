@@ -7,7 +7,7 @@
 * chopper by two inverter delays.
 * Break before make: each NOR waits for the other side's PA/PB output
 * (the loaded node) through a two-inverter delay that sets the gap (2 ns).
-.subckt chop_drv VDD VSS PH PA PAB PB PBB
+.subckt chop_drv VDD VSS PH PA PAB PB PBB OA OAB OB OBB
 
 * input buffer
 XMI_N PHN PH VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one light input load
@@ -64,6 +64,24 @@ XMFB1_N DB1 PB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 nf=1 ad=0.122 as=0.1
 XMFB1_P DB1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as side A
 XMFB2_N DB DB1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as side A
 XMFB2_P DB DB1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as side A
+
+* output-chopper drives: two inverters from each input-chopper drive
+XMO1OA_N OAI PA VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PA
+XMO1OA_P OAI PA VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2OA_N OA OAI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
+XMO2OA_P OA OAI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMO1OAB_N OABI PAB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PAB
+XMO1OAB_P OABI PAB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2OAB_N OAB OABI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
+XMO2OAB_P OAB OABI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMO1OB_N OBI PB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PB
+XMO1OB_P OBI PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2OB_N OB OBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
+XMO2OB_P OB OBI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMO1OBB_N OBBI PBB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PBB
+XMO1OBB_P OBBI PBB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMO2OBB_N OBB OBBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
+XMO2OBB_P OBB OBBI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 Cw_PA PA VSS 20f $ wire estimate
 Cw_PAB PAB VSS 20f $ wire estimate

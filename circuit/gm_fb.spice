@@ -1,5 +1,5 @@
 * gm_fb: PMOS feedback transconductor, R2 between the sources, bodies at own sources
-.subckt gm_fb VDD YP YN DYP DYN PBS
+.subckt gm_fb VDD YP YN DYP DYN PBS PBT
 * Input pair, each in its own n-well, body = own source.
 XM1 DYP YP S1 S1 sky130_fd_pr__pfet_01v8 W=280 L=0.35 nf=28 ad=40.6 pd=288.12 as=43.5 ps=308.7 $ 0.05 uA/sq, low abs V_GS for tail headroom
 XM2 DYN YN S2 S2 sky130_fd_pr__pfet_01v8 W=280 L=0.35 nf=28 ad=40.6 pd=288.12 as=43.5 ps=308.7 $ matched to XM1, drains inner

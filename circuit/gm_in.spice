@@ -1,5 +1,5 @@
 * gm_in: NMOS input transconductor, R1 between the sources, bodies at own sources
-.subckt gm_in VSS XP XN DXP DXN NBT
+.subckt gm_in VDD VSS XP XN DXP DXN NBT NBC
 * Input pair, each in its own isolated p-well (deep n-well), body = own source.
 XM1 DXP XP S1 S1 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74 $ 0.94 uA/sq, gm/I set so x1 matches x2
 XM2 DXN XN S2 S2 sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4 ad=4.64 pd=33.16 as=6.96 ps=49.74 $ matched to XM1, drains inner

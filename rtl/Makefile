@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 YOSYS   ?= yosys
 PYTHON  ?= python3
-PORTS   := VDD VSS CLK RST_N CHOP_EN HOLD_PH PH
+PORTS   := VDD VSS CLK RST_N CHOP_EN HOLD_PH PH RUN
 
 .PHONY: netlist clean-netlist
 netlist: $(BUILD)/chop_ctrl.spice

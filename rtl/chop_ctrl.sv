@@ -5,7 +5,8 @@
 // CLK equals HOLD_PH (CLK XNOR HOLD_PH rising), so the output mux changes its
 // select only while both of its inputs are equal and PH never carries a
 // pulse shorter than half a clock period. RST_N clears both flops
-// asynchronously, which selects HOLD_PH.
+// asynchronously, which selects HOLD_PH. RUN is the mux select itself, so it
+// is high exactly while PH chops and changes on the same commit edge.
 //
 // The commit-clock XNOR and the output mux are kit cells instantiated here:
 // synthesis and abc may otherwise rebuild them as AND-OR logic whose
@@ -17,7 +18,8 @@ module chop_ctrl (
   input  logic RST_N,    // asynchronous reset, low active
   input  logic CHOP_EN,  // asynchronous, high = chop
   input  logic HOLD_PH,  // phase held when not chopping
-  output logic PH        // to chop_drv
+  output logic PH,       // to chop_drv
+  output logic RUN       // to orl: PH chops, out of reset
 );
 
   logic clk_commit;  // rises when CLK becomes equal to HOLD_PH
@@ -46,5 +48,7 @@ module chop_ctrl (
     .S  (en),
     .X  (PH)
   );
+
+  assign RUN = en;
 
 endmodule

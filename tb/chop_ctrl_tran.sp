@@ -13,8 +13,8 @@ VRST RST_N 0 PWL(0 0 1.2u 0 1.201u {vdd})
 VEN CHOP_EN 0 PWL(0 0 3.3u 0 3.301u {vdd} 9.7u {vdd} 9.701u 0)
 VHOLD HOLD_PH 0 0
 
-XCTRL VDD VSS CLK RST_N CHOP_EN HOLD_PH PH chop_ctrl
-XDRV VDD VSS PH PA PAB PB PBB chop_drv
+XCTRL VDD VSS CLK RST_N CHOP_EN HOLD_PH PH RUN chop_ctrl
+XDRV VDD VSS PH PA PAB PB PBB OA OAB OB OBB chop_drv
 XCPA PA VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCPB PB VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCPAB PAB VSS sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2

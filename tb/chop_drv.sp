@@ -9,7 +9,7 @@ VCK CKS 0 PULSE(0 {vdd} 0.5u 0.7n 0.7n 499.3n 1u)
 RCK CKS CKR 50
 XPH CKR VSS VSS VDD VDD PH sky130_fd_sc_hd__buf_1
 
-XDUT VDD VSS PH PA PAB PB PBB chop_drv
+XDUT VDD VSS PH PA PAB PB PBB OA OAB OB OBB chop_drv
 * chopper switch gates as MIM loads: 0.3 pF on PA/PB, 0.6 pF on PAB/PBB
 XCPA PA VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCPB PB VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1

@@ -26,7 +26,7 @@ Xchop vdd 0 inp inn xp xn pa pab pb pbb chop_in
 IBN vdd nbt 5u
 XBN nbt nbt 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 pd=4.58 as=0.58 ps=4.58
 VFD fd 0 {vdd-0.15}
-Xgmin 0 xp xn fd fd nbt gm_in
+Xgmin vdd 0 xp xn fd fd nbt nbc gm_in
 
 .control
 set num_threads=1

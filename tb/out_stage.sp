@@ -6,7 +6,7 @@
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VREF vref 0 0.3
-XB vdd 0 ibias nbt pbs pbc pbo bias
+XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
 XO vdd 0 so out pbo out_stage
 
 * load: 5 pF || 100 kOhm, feedback divider 100 kOhm to VREF

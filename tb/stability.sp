@@ -1,15 +1,15 @@
 * thasense stability: loop gain and phase margin by double injection at OUT, chopper held in phase A
 * the blocks of the top level, as circuit/thasense.spice wires them, with OUT opened
-xctrl vdd vss clk rst_n chop_en hold_ph ph chop_ctrl
-xdrv vdd vss ph pa pab pb pbb chop_drv
-xbias vdd vss ibias nbt pbs pbc pbo bias
+xctrl vdd vss clk rst_n chop_en hold_ph ph run chop_ctrl
+xdrv vdd vss ph pa pab pb pbb oa oab ob obb chop_drv
+xbias vdd vss ibias nbt nbc pbs pbt pbc pbo nbr bias
 xchin vdd vss inp inn xp xn pa pab pb pbb chop_in
-xgmin vss xp xn dr dl nbt gm_in
+xgmin vdd vss xp xn dr dl nbt nbc gm_in
 xdiv vdd vss out vref trim0 trim1 trim2 trim3 trim4 fb vrefs fb_div
 xchfb vdd vss fb vrefs yp yn pa pab pb pbb chop_fb
-xgmfb vdd yp yn el er pbs gm_fb
-xsrc vdd dl dr g gr pbs pbc pa pab pb pbb sum_src
-xmir vss g gr so el er pa pab pb pbb sum_mirror
+xgmfb vdd yp yn el er pbs pbt gm_fb
+xsrc vdd dl dr g gr pbs pbc oa oab ob obb sum_src
+xmir vdd vss g gr so el er oa oab ob obb sum_mirror
 xout vdd vss so outx pbo out_stage
 .param code=16
 .param vi=1 ii=0

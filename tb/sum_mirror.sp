@@ -14,9 +14,9 @@ VPBB pbb 0 {vdd}
 VREF vref 0 0.3
 
 * device under test
-XB vdd 0 ibias nbt pbs pbc pbo bias
+XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
 XS vdd dl dr g gr pbs pbc pa pab pb pbb sum_src
-XM 0 g gr so el er pa pab pb pbb sum_mirror
+XM vdd 0 g gr so el er pa pab pb pbb sum_mirror
 XO vdd 0 so out pbo out_stage
 
 * gm_in drains (sinks) and gm_fb drains (sources)

@@ -22,13 +22,13 @@ EYN yn rs xp cm -1
 VFD fd 0 {vdd-0.15}
 VIP fd dxp 0
 VIN fd dxn 0
-Xgmin 0 xp xn dxp dxn nbt gm_in
+Xgmin vdd 0 xp xn dxp dxn nbt nbc gm_in
 
 * gm_fb, drains held at the summing-mirror fold-node level
 VFS fs 0 0.2
 VFP dyp fs 0
 VFN dyn fs 0
-Xgmfb vdd yp yn dyp dyn pbs gm_fb
+Xgmfb vdd yp yn dyp dyn pbs pbt gm_fb
 
 .control
 set num_threads=1
