@@ -12,20 +12,24 @@ Vdiff vdiff 0 dc 20m
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vdd) v(xdut.ph)
 * the common mode source steps from 1.0 to 1.3 V at 15 us
 alter @vcm[pwl] = [ 0 1.0 15u 1.0 16u 1.3 ]
 tran 2n 32u
 meas tran out_low avg v(out) from=7u to=15u
 meas tran out_high avg v(out) from=24u to=32u
-if (out_low > 0) & (out_high > 0)
+set ph_from = 7u
+set ph_to = 32u
+set ph_periods = 25
+.include tb/ph_chops.inc
+if ph_chops & (out_low > 0) & (out_high > 0)
   let shift = abs(out_high - out_low)/20
   let cmrr_db = 20*log10(0.3/max(shift, 1e-12))
   let vos_shift_uv = (out_high - out_low)/20*1e6
   echo "cmrr_db = $&cmrr_db"
   echo "vos_shift_uv = $&vos_shift_uv"
 else
-  echo "cmrr: output averages not measured"
+  echo "cmrr: no figure, PH did not chop or the output averages were not measured"
 end
 .endc
 .end

@@ -12,17 +12,21 @@ Vdiff vdiff 0 pwl(0 0 16u 0 16.1u 40m)
 
 .control
 set num_threads=1
-save v(out) v(vdiff)
+save v(out) v(vdiff) v(vdd) v(xdut.ph)
 tran 2n 32u
 meas tran out_lo avg v(out) from=8u to=16u
 meas tran out_hi avg v(out) from=24u to=32u
-if (out_lo > 0) & (out_hi > 0)
+set ph_from = 8u
+set ph_to = 32u
+set ph_periods = 24
+.include tb/ph_chops.inc
+if ph_chops & (out_lo > 0) & (out_hi > 0)
   let gain = (out_hi - out_lo)/40m
   let gain_error_pct = (gain/20 - 1)*100
   echo "gain = $&gain"
   echo "gain_error_pct = $&gain_error_pct"
 else
-  echo "function: output averages not measured"
+  echo "function: no figure, PH did not chop or the output averages were not measured"
 end
 .endc
 .end

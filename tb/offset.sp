@@ -12,13 +12,17 @@ Vdiff vdiff 0 pwl(0 0 20u 0 20.1u 20m)
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vdd) v(xdut.ph)
 tran 2n 46u
 * chopped, Vin = 0 and 20 mV; held in phase A at 20 mV
 meas tran out_zero avg v(out) from=10u to=20u
 meas tran out_step avg v(out) from=28u to=36u
 meas tran out_held avg v(out) from=44u to=46u
-if (out_step > out_zero) & (out_held > 0)
+set ph_from = 10u
+set ph_to = 36u
+set ph_periods = 26
+.include tb/ph_chops.inc
+if ph_chops & (out_step > out_zero) & (out_held > 0)
   let gain = (out_step - out_zero)/20m
   let vos_uv = (out_zero - 0.3)/gain*1e6
   let vraw_mv = ((out_held - 0.3)/gain - 20m)*1e3
@@ -26,7 +30,7 @@ if (out_step > out_zero) & (out_held > 0)
   echo "vraw_mv = $&vraw_mv"
   echo "gain = $&gain"
 else
-  echo "offset: output averages not measured"
+  echo "offset: no figure, PH did not chop or the output averages were not measured"
 end
 .endc
 .end

@@ -12,12 +12,20 @@ Vdiff vdiff 0 dc 20m
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vdd) v(xdut.ph)
 tran 2n 30u
 meas tran out_pp pp v(out) from=20u to=30u
 meas tran out_mean avg v(out) from=20u to=30u
-let ripple_mvpp = out_pp*1e3
-echo "ripple_mvpp = $&ripple_mvpp"
-echo "out_mean = $&out_mean"
+set ph_from = 20u
+set ph_to = 30u
+set ph_periods = 10
+.include tb/ph_chops.inc
+if ph_chops
+  let ripple_mvpp = out_pp*1e3
+  echo "ripple_mvpp = $&ripple_mvpp"
+  echo "out_mean = $&out_mean"
+else
+  echo "ripple: no figure, PH did not chop"
+end
 .endc
 .end

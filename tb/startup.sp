@@ -14,7 +14,7 @@ Vdiff vdiff 0 dc 20m
 
 .control
 set num_threads=1
-save v(out) v(vdd) i(vcm)
+save v(out) v(vdd) i(vcm) v(xdut.ph)
 
 * reference: the settled chopped output at this corner, code and input
 tran 2n 24u
@@ -22,10 +22,15 @@ meas tran out_final avg v(out) from=16u to=24u
 meas tran v_sup avg v(vdd) from=16u to=24u
 let v90 = 0.9*v_sup
 let band = 0.01*out_final
+set ph_from = 16u
+set ph_to = 24u
+set ph_periods = 8
+.include tb/ph_chops.inc
 * plain variables outlive the plot of this run
 set v90_level = "$&v90"
 set out_ref = "$&out_final"
 set out_band = "$&band"
+set reference_chops = "$&ph_chops"
 
 alterparam ramp=1
 reset
@@ -50,13 +55,17 @@ while k < 72
   let k = k + 1
 end
 
-* the output must hold the reference over the last 20 periods
-if (t_settled < 52u) & (t_settled > 0)
+* the output must hold the reference over the last 20 periods, both runs chopping
+set ph_from = 52u
+set ph_to = 72u
+set ph_periods = 20
+.include tb/ph_chops.inc
+if ph_chops & $reference_chops & (t_settled < 52u) & (t_settled > 0)
   let settle_us = (t_settled - t90)*1e6
   echo "settle_us = $&settle_us"
   echo "out_final = $out_ref"
 else
-  echo "startup: OUT did not reach and hold its reference value $out_ref"
+  echo "startup: no figure, PH did not chop in both runs or OUT did not reach and hold its reference value $out_ref"
 end
 .endc
 .end

@@ -134,3 +134,43 @@ def test_missing_corner_condition_fails():
         trim.corner_conditions({"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "hot", "SIGNOFF_VCM": "1.0"})
     assert trim.corner_conditions({"SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "0",
                                    "SIGNOFF_VCM": "1.0"}) == (1.62, 0.0, 1.0)
+
+
+# PH check of each gain measurement
+
+CHOPPING = """ph_mean             =  9.004e-01 from=  6.0e-06 to=  2.8e-05
+Error: measure  ph_rise  when(WHEN) : out of interval
+ meas tran ph_rise when v(xdut.ph)=9.0e-01 rise=2.3e+01 from=6E-06 to=2.8E-05 failed!
+ph_duty = 0.500211
+ph_edges = 22
+ph_chops = 1
+"""
+
+
+def test_chopping_run_is_accepted():
+    trim.check_chopping(CHOPPING, 16)
+
+
+def test_stalled_phase_is_refused():
+    text = CHOPPING.replace("ph_chops = 1", "ph_chops = 0").replace("ph_edges = 22", "ph_edges = 0")
+    with pytest.raises(trim.TrimError, match="did not chop"):
+        trim.check_chopping(text, 16)
+
+
+def test_missing_check_is_refused():
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.check_chopping(CHOPPING.replace("ph_chops = 1\n", ""), 16)
+
+
+def test_other_error_in_check_is_refused():
+    text = CHOPPING + "Error: measure  ph_mean  avg : out of interval\n"
+    text = text.replace("ph_mean  avg", "ph_duty avg")
+    with pytest.raises(trim.TrimError, match="failed to run"):
+        trim.check_chopping(text, 16)
+
+
+def test_check_commands_cover_the_measuring_span():
+    commands = trim.ph_check_commands(str(pathlib.Path(__file__).resolve().parents[1]))
+    assert commands[:3] == ["set ph_from = 6u", "set ph_to = 28u", "set ph_periods = 22"]
+    assert any(c.startswith("meas tran ph_mean") for c in commands)
+    assert not any(c.startswith("*") for c in commands)

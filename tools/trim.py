@@ -32,6 +32,9 @@ LOW_WINDOW_US = (6, 14)
 HIGH_WINDOW_US = (20, 28)
 STOP_US = 28
 
+PH_CHECK = "tb/ph_chops.inc"
+PH_WINDOW_US = (LOW_WINDOW_US[0], HIGH_WINDOW_US[1])
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SENTINEL = "trim-search-ready"
 
@@ -129,6 +132,31 @@ def parse_figures(text, names):
     return found
 
 
+def ph_check_commands(root):
+    """The chopped benches' PH check as pipe commands, over the whole measuring span."""
+    lines = [line.strip() for line in open(os.path.join(root, PH_CHECK))]
+    start, stop = PH_WINDOW_US
+    return [f"set ph_from = {start}u", f"set ph_to = {stop}u",
+            f"set ph_periods = {stop - start}"] + [
+        line for line in lines if line and not line.startswith("*")]
+
+
+def expected_search_failure(line):
+    """The PH check's search for one edge more than expected fails by design."""
+    return "ph_rise" in line
+
+
+def check_chopping(text, code):
+    errors = [line for line in text.splitlines()
+              if re.search(r"^\s*(Error|ERROR)\b|failed!", line) and not expected_search_failure(line)]
+    if errors:
+        raise TrimError(f"code {code}: PH check failed to run: {errors[0].strip()}")
+    figures = parse_figures(text, ["ph_duty", "ph_edges", "ph_chops"])
+    if figures["ph_chops"] != 1:
+        raise TrimError(f"code {code}: PH did not chop (duty {figures['ph_duty']}, "
+                        f"{figures['ph_edges']:.0f} rising edges)")
+
+
 def gain_from_averages(out_low, out_high):
     gain = (out_high - out_low) / (VIN_HIGH - VIN_LOW)
     if not math.isfinite(gain) or gain <= 0:
@@ -159,7 +187,8 @@ Vdiff vdiff 0 pwl(0 {VIN_LOW} {STEP_AT_US}u {VIN_LOW} {STEP_AT_US + 0.1}u {VIN_H
 class Session:
     """One ngspice process in pipe mode; the circuit and its mismatch draw stay loaded."""
 
-    def __init__(self, deck_path, log_path):
+    def __init__(self, deck_path, log_path, ph_check):
+        self.ph_check = ph_check
         self.log = open(log_path, "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -189,11 +218,11 @@ class Session:
             f"tran 2n {STOP_US}u",
             f"meas tran out_low avg v(out) from={LOW_WINDOW_US[0]}u to={LOW_WINDOW_US[1]}u",
             f"meas tran out_high avg v(out) from={HIGH_WINDOW_US[0]}u to={HIGH_WINDOW_US[1]}u",
-            'echo "out_low = $&out_low"', 'echo "out_high = $&out_high"',
-            "destroy all"])
+            'echo "out_low = $&out_low"', 'echo "out_high = $&out_high"'])
         if re.search(r"^\s*(Error|ERROR)\b|failed!", text, re.MULTILINE):
             raise TrimError(f"code {code}: ngspice reported an error, see {self.log.name}")
         figures = parse_figures(text, ["out_low", "out_high"])
+        check_chopping(self.run(self.ph_check + ['echo "ph_chops = $&ph_chops"', "destroy all"]), code)
         return gain_from_averages(figures["out_low"], figures["out_high"])
 
     def close(self):
@@ -230,7 +259,7 @@ def main():
     with open(deck_path, "w") as deck:
         deck.write(trim_deck(header, netlist, root))
 
-    session = Session(deck_path, os.path.join(folder, "trim.log"))
+    session = Session(deck_path, os.path.join(folder, "trim.log"), ph_check_commands(root))
     try:
         def measure(code):
             gain = session.gain(code, TRIM_VDD, TRIM_TEMP, TRIM_VCM)
