@@ -15,6 +15,8 @@ AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 TRANSISTOR_BENCHES := function offset cmrr linearity bandwidth power stability startup \
 	ripple noise transconductors sum_mirror out_stage chop_in_ron chop_drv fb_div chop_ctrl_tran
 JOBS ?= $(shell nproc)
+SAMPLES ?= 0
+SIM_OUT := build/sim
 
 .PHONY: all netlist sim trim test unit signoff layout lvs pex model datasheet clean
 
@@ -23,8 +25,21 @@ all: netlist
 netlist:
 	$(MAKE) -C rtl netlist
 
+# make sim: every transistor bench at one corner, nominal devices (SAMPLES=10 adds
+# mismatch), one line per bench as it ends; a bench run that gives no figure fails
 sim: netlist
-	signoff sim $(CONFIG) $(TRANSISTOR_BENCHES) --corner $(CORNER_NAME) $(AT) -j $(JOBS)
+	@mkdir -p $(SIM_OUT)
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(addprefix sim-,$(TRANSISTOR_BENCHES))
+
+sim-%:
+	@mkdir -p $(SIM_OUT); signoff sim $(CONFIG) $* --corner $(CORNER_NAME) $(AT) --samples $(SAMPLES) -j 1 \
+		--out $(SIM_OUT)/$* > $(SIM_OUT)/$*.log 2>&1; \
+	log=$(SIM_OUT)/$*.log; \
+	if ! grep -q '^$* .*=' $$log || grep -q '^$* [^=]*$$' $$log || grep -q 'not measured' $$log; then \
+		echo "$*: FAILED, a run gave no figure ($$log)"; exit 1; \
+	fi; \
+	echo "$*: $$(grep -c '^row .*, met' $$log) rows met, $$(grep -c '^row .*, missed' $$log) missed" \
+		"$$(grep '^row .*, missed' $$log | sed 's/^row \([^,]*\),.*/\1/' | tr '\n' ' ')($$log)"
 
 trim: netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER_NAME) $(AT) -j $(JOBS)
