@@ -1,13 +1,14 @@
-* bias: 10 uA input mirror producing the NBT, PBS, PBC and PBO lines
+* bias: 10 uA input mirror producing the NBT, NBC, PBS, PBT, PBC, PBO and NBR lines
 .subckt bias VDD VSS IBIAS NBT NBC PBS PBT PBC PBO NBR
 * input diode, pin below 0.8 V
 XMNI IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 8 fingers W=2 L=4, 0.63 uA/sq, low pin voltage
 * PBS: diode-connected PBS unit at 5 uA
 XMNS PBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ half the input diode, 5 uA
 XMPS PBS PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit as defined
-* NBT: diode-connected NBT unit at 5 uA from a PBS unit
+* NBT: cascoded replica of a gm_in tail unit at 5 uA, so the unit runs at the tail's V_DS
 XMPN NBT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
-XMNN NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBT unit as defined
+XMNC1 NBT NBC TN1 VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NBC unit
+XMNB1 TN1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ NBT unit
 * PBO: out_stage load unit at 5 uA
 XMNO PBO IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.31 uA/sq, load saturates at 0.2 V
@@ -15,11 +16,21 @@ XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32
 XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
 XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1 L=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 uA/sq: V_SG above the cascode's by the fold V_SD
-* NBC, PBT, NBR: plain diode units until their stacks are designed
+* NBC: replica of the tail cascode at its own density, over 5 R units that stand
+* for the bottom unit's V_DS (0.16 V at tt, 5 uA)
 XMPNC NBC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
-XMNNC NBC NBC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBT unit
+XMNC2 NBC NBC TN2 VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NBC unit, body at VSS as in gm_in
+XRN1 TN2 RN1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XRN2 RN1 RN2 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XRN3 RN2 RN3 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XRN4 RN3 RN4 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XRN5 RN4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+* PBT: a diode at four times the PBS unit's density, whose extra overdrive puts
+* the gm_fb tail's fold units at about V_DSAT + 50 mV. A resistor here moved the
+* wrong way over corners (high at slow_cold, low at fast_hot).
+XMPT PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMNT PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
-XMPT PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit
+* NBR: plain diode unit until its stack is designed
 XMPNR NBR PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
 XMNNR NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBT unit
 .ends bias

@@ -1,6 +1,7 @@
 * chop_in_ron: phase-A switch on-resistance and input time constant into the gm_in gate
 .include circuit/chop_in.spice
 .include circuit/gm_in.spice
+.include circuit/bias.spice
 
 VDD vdd 0 {vdd}
 * phase A held: PA high, PAB low, PB low, PBB high
@@ -23,8 +24,8 @@ ESN sn cm sp cm -1
 RSP sp inp 100
 RSN sn inn 100
 Xchop vdd 0 inp inn xp xn pa pab pb pbb chop_in
-IBN vdd nbt 5u
-XBN nbt nbt 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 pd=4.58 as=0.58 ps=4.58
+IBIAS vdd ibias 10u
+XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
 VFD fd 0 {vdd-0.15}
 Xgmin vdd 0 xp xn fd fd nbt nbc gm_in
 

@@ -1,47 +1,89 @@
-* transconductors: degeneration x = gm*R/2 of gm_in and gm_fb at their operating points
+* transconductors: degeneration, supply and common-mode tracking and tail headroom of gm_in and gm_fb
 .include circuit/gm_in.spice
 .include circuit/gm_fb.spice
+.include circuit/bias.spice
 
-* supply, common mode, references
+* supply, bias, common mode, feedback reference
 VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
 VCM cm 0 {vcm}
 VRS rs 0 0.3
-* bias units as in the bias block, fed from ideal bench sources
-IBN vdd nbt 5u
-XBN nbt nbt 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 pd=4.58 as=0.58 ps=4.58
-IBP pbs 0 5u
-XBP pbs pbs vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 pd=16.58 as=2.32 ps=16.58
 
-* differential input: v(xp,xn) = 2*VD, swept by +/-1 mV
-VD xp cm 0
+* differential input: v(xp,xn) = 2*VD, v(yp,yn) = 2*VD
+VD xp cm 0 ac 0.5
 EXN xn cm xp cm -1
 EYP yp rs xp cm 1
 EYN yn rs xp cm -1
 
-* gm_in, drains held at the fold-node level through ammeters
-VFD fd 0 {vdd-0.15}
+* gm_in, drains held at the fold-node level (DL, DR) through ammeters
+VFD vdd fd 0.27
 VIP fd dxp 0
 VIN fd dxn 0
 Xgmin vdd 0 xp xn dxp dxn nbt nbc gm_in
 
-* gm_fb, drains held at the summing-mirror fold-node level
-VFS fs 0 0.2
+* gm_fb, drains held at the summing-mirror fold-node level (X1, X2)
+VFS fs 0 0.25
 VFP dyp fs 0
 VFN dyn fs 0
 Xgmfb vdd yp yn dyp dyn pbs pbt gm_fb
 
+* Saturation voltages from node voltages: bench copies of the tail devices
+* (sizes as in gm_in and gm_fb) see the terminal voltages of gm_in's XN side
+* and gm_fb's YP side, so the figures survive extraction of the blocks.
+BNT2 nt2 0 V=v(xgmin.t2)
+BNS2 ns2 0 V=v(xgmin.s2)
+XQNB nt2 nbt 0 0 sky130_fd_pr__nfet_01v8 W=240 L=4 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+XQNC ns2 nbc nt2 0 sky130_fd_pr__nfet_01v8 W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+BPT1 pt1 0 V=v(xgmfb.t1)
+BPS1 ps1 0 V=v(xgmfb.s1)
+XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=4 nf=8 ad=20.88 as=26.1 pd=146.32 ps=182.9
+XQPC ps1 pbt pt1 vdd sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 ad=13.92 as=17.4 pd=100.64 ps=125.8
+
+* R1 and R2 alone, from node voltages: bench copies of the unit strings across
+* each pair's sources. The tails' conductance then stays in Gm and out of R.
+BRA1 ra1 0 V=v(xgmin.s1)
+BRB1 rb1 0 V=v(xgmin.s2)
+VRM1 ra1 rc1 0
+XRC11 rc1 rc12 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC12 rc12 rc13 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC13 rc13 rc14 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC14 rc14 rc15 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC15 rc15 rc16 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC16 rc16 rc17 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC17 rc17 rc18 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC18 rc18 rb1 0 sky130_fd_pr__res_high_po_0p69 l=12.7
+BRA2 ra2 0 V=v(xgmfb.s1)
+BRB2 rb2 0 V=v(xgmfb.s2)
+VRM2 ra2 rc2 0
+XRC21 rc2 rc22 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC22 rc22 rc23 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC23 rc23 rc24 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC24 rc24 rc25 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC25 rc25 rc26 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC26 rc26 rc27 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC27 rc27 rc28 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+XRC28 rc28 rb2 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
+
 .control
 set num_threads=1
-save xp xn xgmin.s1 xgmin.s2 xgmfb.s1 xgmfb.s2 yp yn vip#branch vin#branch vfp#branch vfn#branch
+save vdd cm ibias xp xn yp yn xgmin.s1 xgmin.s2 xgmin.t2 xgmfb.s1 xgmfb.s2 xgmfb.t1 vip#branch vin#branch vfp#branch vfn#branch vrm1#branch vrm2#branch
+op
+let vdd_corner = v(vdd)
+let vcm_corner = v(cm)
+set vdd_corner = "$&vdd_corner"
+set vcm_corner = "$&vcm_corner"
+let v_ibias = v(ibias)
+echo "v_ibias = $&v_ibias"
+
+* degeneration of each pair at the corner: gm from V_GS, R from the voltage across it
 dc VD -1m 1m 0.5m
-* gm_in: drain currents, gate-source voltages, voltage across R1
 let i1 = i(vip)
 let i2 = i(vin)
 let vgs1 = v(xp) - v(xgmin.s1)
 let vgs2 = v(xn) - v(xgmin.s2)
 let vr1 = v(xgmin.s1) - v(xgmin.s2)
 let id1 = i1 - i2
-* gm_fb: currents out of the PMOS drains
 let i3 = i(vfp)
 let i4 = i(vfn)
 let vsg3 = v(xgmfb.s1) - v(yp)
@@ -119,8 +161,130 @@ else
   let gm_fb_us = (id2_lo - id2_hi) / (vid_hi - vid_lo) * 1e6
   let r1_kohm = r1 / 1e3
   let r2_kohm = r2 / 1e3
-  print gmr_in gmr_fb gmr_ratio gm_in_us gm_fb_us r1_kohm r2_kohm
+  let i_in_ua = (i1_lo + i2_lo) / 2 * 1e6
+  let i_fb_ua = (i3_lo + i4_lo) / 2 * 1e6
+  print gmr_in gmr_fb gmr_ratio gm_in_us gm_fb_us r1_kohm r2_kohm i_in_ua i_fb_ua
+  set r1_corner = "&r1"
+  set r2_corner = "&r2"
 end
+
+* x1, x2 with the tails, at 1.62, 1.8 and 1.98 V (corner common mode)
+* The differential current is (2/R)*x/(1+x)*v, so x = a/(1 - a) with a = Gm*R/2
+* and R the string alone. The tails' g_t*R/2 is part of a; a 1% change of Gm
+* shows as (1 + x)% of x.
+set x_ok = 1
+set k = 0
+foreach supply 1.62 1.8 1.98
+  alter @VDD[dc] = $supply
+  dc VD -0.5m 0.5m 1m
+  let gmx1 = ((i(vip)[1] - i(vin)[1]) - (i(vip)[0] - i(vin)[0])) / ((v(xp)[1] - v(xn)[1]) - (v(xp)[0] - v(xn)[0]))
+  let gmx2 = ((i(vfp)[0] - i(vfn)[0]) - (i(vfp)[1] - i(vfn)[1])) / ((v(xp)[1] - v(xn)[1]) - (v(xp)[0] - v(xn)[0]))
+  let vdd_seen = v(vdd)[0]
+  let r1x = ((v(xgmin.s1)[1] - v(xgmin.s2)[1]) - (v(xgmin.s1)[0] - v(xgmin.s2)[0])) / (i(vrm1)[1] - i(vrm1)[0])
+  let r2x = ((v(xgmfb.s1)[1] - v(xgmfb.s2)[1]) - (v(xgmfb.s1)[0] - v(xgmfb.s2)[0])) / (i(vrm2)[1] - i(vrm2)[0])
+  let a1 = gmx1 * r1x / 2
+  let a2 = gmx2 * r2x / 2
+  let ok = (abs(vdd_seen - $supply) lt 1m) & (a1 gt 0) & (a1 lt 1) & (a2 gt 0) & (a2 lt 1)
+  if ok
+    let x1 = a1 / (1 - a1)
+    let x2 = a2 / (1 - a2)
+    let xr = x1 / x2
+    let ar = a1 / a2
+  else
+    set x_ok = 0
+    let x1 = 0
+    let x2 = 0
+    let xr = 0
+    let ar = 0
+  end
+  if $k = 0
+    set x1_lo = "$&x1"
+    set x2_lo = "$&x2"
+    set xr_lo = "$&xr"
+    set ar_lo = "$&ar"
+  end
+  if $k = 1
+    set x1_mid = "$&x1"
+    set x2_mid = "$&x2"
+    set xr_mid = "$&xr"
+    set ar_mid = "$&ar"
+  end
+  if $k = 2
+    set x1_hi = "$&x1"
+    set x2_hi = "$&x2"
+    set xr_hi = "$&xr"
+    set ar_hi = "$&ar"
+  end
+  let kk = $k + 1
+  set k = "$&kk"
+end
+alter @VDD[dc] = $vdd_corner
+if $x_ok = 1
+  echo "x1_1v62 = $x1_lo"
+  echo "x2_1v62 = $x2_lo"
+  echo "x_ratio_1v62 = $xr_lo"
+  echo "x1_1v8 = $x1_mid"
+  echo "x2_1v8 = $x2_mid"
+  echo "x_ratio_1v8 = $xr_mid"
+  echo "x1_1v98 = $x1_hi"
+  echo "x2_1v98 = $x2_hi"
+  echo "x_ratio_1v98 = $xr_hi"
+  let drift_lo = ($xr_lo / $xr_mid - 1) * 100
+  let drift_hi = ($xr_hi / $xr_mid - 1) * 100
+  echo "x_ratio_drift_1v62_pct = $&drift_lo"
+  echo "x_ratio_drift_1v98_pct = $&drift_hi"
+  set xr_corner = "$xr_mid"
+  set ar_corner = "$ar_mid"
+  if abs($vdd_corner - 1.62) lt 1m
+    set xr_corner = "$xr_lo"
+    set ar_corner = "$ar_lo"
+  end
+  if abs($vdd_corner - 1.98) lt 1m
+    set xr_corner = "$xr_hi"
+    set ar_corner = "$ar_hi"
+  end
+else
+  echo "x_ratio_drift_1v62_pct = failed"
+  echo "x_ratio_drift_1v98_pct = failed"
+end
+
+* gm_in tail headroom at 1.0 V common mode and full scale: XN at the lowest pin, 0.975 V
+alter VCM dc=1.0
+alter VD dc=25m
+op
+let cm_seen = (v(xp) + v(xn)) / 2
+if abs(cm_seen - 1.0) lt 1m
+  let gm_in_tail_vds = v(xgmin.s2)
+  let gm_in_bottom_margin = v(xgmin.t2) - @m.xqnb.msky130_fd_pr__nfet_01v8[vdsat]
+  let gm_in_cascode_margin = v(xgmin.s2) - v(xgmin.t2) - @m.xqnc.msky130_fd_pr__nfet_01v8[vdsat]
+  print gm_in_tail_vds gm_in_bottom_margin gm_in_cascode_margin
+else
+  echo "gm_in_tail_vds = failed"
+end
+
+* gm_fb source node at full scale: FB 0.35 V (OUT 1.3 V), VREFS 0.30 V
+alter VCM dc=$vcm_corner
+alter VRS dc=0.325
+op
+let fb_seen = v(yp)
+if abs(fb_seen - 0.35) lt 1m
+  let gm_fb_source = v(xgmfb.s1)
+  let gm_fb_bottom_margin = v(vdd) - v(xgmfb.t1) - abs(@m.xqpb.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_fb_cascode_margin = v(xgmfb.t1) - v(xgmfb.s1) - abs(@m.xqpc.msky130_fd_pr__pfet_01v8[vdsat])
+  print gm_fb_source gm_fb_bottom_margin gm_fb_cascode_margin
+else
+  echo "gm_fb_source = failed"
+end
+alter VRS dc=0.3
+alter VD dc=0
+
+* chopped-path lead of each transconductor: Gm(f) = Gm0*(1 + j*2*pi*f*tau) at 1 MHz
+ac lin 1 1e6 1e6
+let gin = (i(vip) - i(vin)) / (v(xp) - v(xn))
+let gfb = -(i(vfp) - i(vfn)) / (v(xp) - v(xn))
+let tau_in_ns = imag(gin) / real(gin) / (2*pi*1e6) * 1e9
+let tau_fb_ns = imag(gfb) / real(gfb) / (2*pi*1e6) * 1e9
+print tau_in_ns tau_fb_ns
 
 * common-mode sensitivity of gm_in over the input range, 1.0 to 1.3 V
 * each sweep must show its own common mode, or the figure is not given
@@ -145,6 +309,30 @@ if ($cm_lo_ok = 1) & (cm_hi_ok = 1)
   echo "gm_in_cm_pct = $&gm_in_cm_pct"
 else
   echo "gm_in_cm_pct = failed"
+end
+* x1/x2 at the trim point (27 C, 1.8 V, 1.15 V) on this corner's process, and its
+* drift to the corner's own temperature, supply and common mode (last: it moves the temperature)
+option temp=27
+alter VCM dc=1.15
+alter @VDD[dc] = 1.8
+dc VD -0.5m 0.5m 1m
+let gmx1 = ((i(vip)[1] - i(vin)[1]) - (i(vip)[0] - i(vin)[0])) / ((v(xp)[1] - v(xn)[1]) - (v(xp)[0] - v(xn)[0]))
+let gmx2 = ((i(vfp)[0] - i(vfn)[0]) - (i(vfp)[1] - i(vfn)[1])) / ((v(xp)[1] - v(xn)[1]) - (v(xp)[0] - v(xn)[0]))
+let r1x = ((v(xgmin.s1)[1] - v(xgmin.s2)[1]) - (v(xgmin.s1)[0] - v(xgmin.s2)[0])) / (i(vrm1)[1] - i(vrm1)[0])
+let r2x = ((v(xgmfb.s1)[1] - v(xgmfb.s2)[1]) - (v(xgmfb.s1)[0] - v(xgmfb.s2)[0])) / (i(vrm2)[1] - i(vrm2)[0])
+let a1 = gmx1 * r1x / 2
+let a2 = gmx2 * r2x / 2
+let ok = (abs(v(vdd)[0] - 1.8) lt 1m) & (abs((v(xp)[0] + v(xn)[0]) / 2 - 1.15) lt 1m) & (a1 gt 0) & (a1 lt 1) & (a2 gt 0) & (a2 lt 1)
+if ok & ($x_ok = 1)
+  let x_ratio_trim = a1 / (1 - a1) / (a2 / (1 - a2))
+  let x_ratio_drift_trim_pct = ($xr_corner / x_ratio_trim - 1) * 100
+  let gain_drift_trim_pct = ($ar_corner / (a1 / a2) - 1) * 100
+  let x1_trim = a1 / (1 - a1)
+  let x2_trim = a2 / (1 - a2)
+  print x1_trim x2_trim x_ratio_trim x_ratio_drift_trim_pct gain_drift_trim_pct
+else
+  echo "x_ratio_drift_trim_pct = failed"
+  echo "gain_drift_trim_pct = failed"
 end
 .endc
 .end

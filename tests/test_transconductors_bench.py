@@ -1,0 +1,92 @@
+"""The transconductors bench's own figures against stand-in blocks with known answers."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STUB = ROOT / "tests" / "cases" / "transconductors_stub.spice"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+MODELS = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
+
+def run_bench(tmp_path, temp=27, vdd=1.8, vcm=1.15, **params):
+    header = [
+        "* transconductors bench on stand-in blocks",
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+    ]
+    header += [f".include {KIT / name}" for name in MODELS]
+    header += [f".temp {temp}", f".param vdd={vdd} vcm={vcm}", f".include {STUB}"]
+    header += [f".param {name}={value}" for name, value in params.items()]
+    body = (ROOT / "tb" / "transconductors.sp").read_text().splitlines()[1:]
+    body = [line for line in body if not re.match(r"\.include\s+circuit/", line)]
+    deck = tmp_path / "bench.sp"
+    deck.write_text("\n".join(header + body) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=300)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE):
+        figures[name] = value
+    return figures
+
+
+def number(figures, name):
+    assert name in figures, f"{name} not printed"
+    return float(figures[name])
+
+
+@pytest.fixture(scope="module")
+def kit():
+    assert (KIT / MODELS[0]).is_file(), f"kit models not found under {KIT}"
+
+
+def test_degeneration_and_supply_drift(kit, tmp_path):
+    figures = run_bench(tmp_path)
+    # ideal pairs and tails: x = gm*R/2, so x1/x2 = 600u/500u up to R1/R2
+    assert number(figures, "x_ratio_1v8") == pytest.approx(1.2, rel=0.01)
+    r2 = number(figures, "r2_kohm") * 1e3
+    assert number(figures, "x1_1v8") == pytest.approx(600e-6 * r2 / 2, rel=0.01)
+    assert number(figures, "x2_1v8") == pytest.approx(500e-6 * r2 / 2, rel=0.01)
+    # gm_in moves by 0.1 per volt of VDD, gm_fb not at all
+    assert number(figures, "x_ratio_drift_1v62_pct") == pytest.approx(-1.8, abs=0.05)
+    assert number(figures, "x_ratio_drift_1v98_pct") == pytest.approx(1.8, abs=0.05)
+    assert abs(number(figures, "gm_in_cm_pct")) < 0.01
+    assert abs(number(figures, "tau_in_ns")) < 0.05
+    assert abs(number(figures, "tau_fb_ns")) < 0.05
+
+
+def test_drift_from_the_trim_point(kit, tmp_path):
+    figures = run_bench(tmp_path, temp=100, vdd=1.98, vcm=1.3)
+    # x1 carries (1 + 0.1*0.18)*(1 - 0.001*73); R1 and R2 drift alike
+    expected = ((1 + 0.1 * 0.18) * (1 - 0.001 * 73) - 1) * 100
+    assert number(figures, "x_ratio_drift_trim_pct") == pytest.approx(expected, abs=0.1)
+
+
+def test_tail_conductance_counts_in_x(kit, tmp_path):
+    figures = run_bench(tmp_path, ktin=0, gtail=2e-6)
+    r = number(figures, "r2_kohm") * 1e3
+    big_g = 2 / r + 2e-6
+    a = 600e-6 * big_g / (600e-6 + big_g) * r / 2
+    assert number(figures, "x1_1v8") == pytest.approx(a / (1 - a), rel=0.01)
+
+
+def test_no_figure_when_x_is_undefined(kit, tmp_path):
+    # a cross current makes Gm*R/2 exceed 1, which no degenerated pair can give
+    figures = run_bench(tmp_path, gx=50e-6)
+    assert figures.get("x_ratio_drift_1v62_pct") == "failed"
+    assert figures.get("x_ratio_drift_1v98_pct") == "failed"
+    assert figures.get("x_ratio_drift_trim_pct") == "failed"

@@ -47,3 +47,17 @@ Each note is a failure met while building the first cut, with its cause and the 
 **Phase-B servo latched** the sum_mirror bench (OUT at 0 V), because the loop polarity of the bench servo flips with the chopper. Fix: the servo sign follows the phase.
 
 **Figures that passed when nothing was measured.** A reading of the benches found three paths to a passing figure without a measurement: chop_ctrl_tran printed a minimum pulse of 10^18 ns when it found fewer than four PH edges, and it counted runt pulses without letting them reach the pulse row; fb_div printed its step figures even when some operating points gave no plot; the common-mode sweep of the transconductors bench would have compared a sweep with itself had the second one failed. Fix: each prints `failed` in those cases, which leaves the row without a value, so the row fails; a runt sets the minimum pulse to zero. A new row, trim_direction, holds no trim step below zero, because the step row alone passes a divider whose codes run the wrong way.
+
+## Transconductors and their bias (revision 2)
+
+**Tail conductance hidden by the bench.** The first cut's bench took R as the voltage across R divided by half the differential drain current. That current includes the tails' share, so their conductance came out of R and x looked clean. Fix: R comes from a bench copy of the unit string driven by the two source voltages, and x = a/(1 − a) with a = Gm·R/2, so every conductance at the sources stays in x. With that figure a 0.1% change of Gm shows as about 1.5% of x.
+
+**Bottom devices in strong inversion.** The first cut's NBT unit (W=2 L=4 at 5 uA) has a V_DSAT of 0.35 V, which does not fit under a cascode in the 0.32 V left at 1.0 V common mode. Fix: an NBT unit of W=40 L=4 (V_DSAT 65 to 90 mV) and a cascoded replica branch, so the unit sits at the tail's V_DS.
+
+**Cascode drain at the source node.** A low-density cascode (W=240 L=4) gave the best DC output resistance, but its drain capacitance at S leads the chopped Gm by 4·f·C_S·R/2: 5.6 ns at tt and 34 ns at slow_cold, where the cascode was near the edge of saturation. Fix: W=60 L=1 cascodes (τ 1.6 ns at tt, 2.8 ns at slow_cold). The p-well junction estimate (55 fF) is now the largest part of C_S.
+
+**Short PMOS pair.** gm_fb at L=0.25 put its source at 1.17 to 1.2 V at slow_cold, but its g_ds (0.5/V) sits across R2/2 like a tail, and x2 barely fell from 27 to 100 °C while x1 fell 10%: −9% of x1/x2 at fast_hot. Wider pairs at L=0.35 drift 5 to 8%. Fix: W=240 L=0.35 (−1.9% from temperature at fast_hot), which leaves the source node at 1.32 V at slow_cold. That row stays open.
+
+**PBT from a resistor.** A replica cascode over res_high_po units moved the fold units' V_SD against their V_DSAT over corners (resistance high at slow_cold, low at fast_hot), so one corner always had a device out of saturation. Fix: PBT from a PMOS diode at four times the PBS unit's density, whose extra overdrive tracks the fold unit's V_DSAT (margins 45 to 63 mV over the three corners).
+
+**gm_fb tail at 1.62 V.** The fold units on PBS need 0.16 V of V_DSAT, so with the pair's source at 1.25 V (tt) or 1.32 V (slow_cold) the cascode has 0.15 V or less. Its conductance then raises Gm_fb, and x1/x2 moves −4.0% at tt and −25% at slow_cold from 1.8 to 1.62 V. A wider or longer cascode halves the tt figure but triples τ at the source node. Open: the tail's lower device wants its own low-density bias line instead of PBS.
