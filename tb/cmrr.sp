@@ -15,7 +15,7 @@ set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * the common mode source steps from 1.0 to 1.3 V at 15 us
 alter @vcm[pwl] = [ 0 1.0 15u 1.0 16u 1.3 ]
-tran 2n 32u
+tran 5n 32u
 meas tran out_low avg v(out) from=7u to=15u
 meas tran out_high avg v(out) from=24u to=32u
 set ph_from = 7u

@@ -13,7 +13,7 @@ Vdiff vdiff 0 pwl(0 0 16u 0 16.1u 40m)
 .control
 set num_threads=1
 save v(out) v(vdiff) v(vdd) v(xdut.ph)
-tran 2n 32u
+tran 5n 32u
 meas tran out_lo avg v(out) from=8u to=16u
 meas tran out_hi avg v(out) from=24u to=32u
 set ph_from = 8u

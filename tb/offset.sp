@@ -13,7 +13,7 @@ Vdiff vdiff 0 pwl(0 0 20u 0 20.1u 20m)
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
-tran 2n 46u
+tran 5n 46u
 * chopped, Vin = 0 and 20 mV; held in phase A at 20 mV
 meas tran out_zero avg v(out) from=10u to=20u
 meas tran out_step avg v(out) from=28u to=36u

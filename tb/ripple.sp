@@ -13,7 +13,7 @@ Vdiff vdiff 0 dc 20m
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
-tran 2n 30u
+tran 5n 30u
 meas tran out_pp pp v(out) from=20u to=30u
 meas tran out_mean avg v(out) from=20u to=30u
 set ph_from = 20u

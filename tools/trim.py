@@ -215,7 +215,7 @@ class Session:
         text = self.run([
             f"alterparam code={code}", f"alterparam vdd={vdd}", f"alterparam vcm={vcm}",
             "reset", f"option temp={temp}",
-            f"tran 2n {STOP_US}u",
+            f"tran 5n {STOP_US}u",
             f"meas tran out_low avg v(out) from={LOW_WINDOW_US[0]}u to={LOW_WINDOW_US[1]}u",
             f"meas tran out_high avg v(out) from={HIGH_WINDOW_US[0]}u to={HIGH_WINDOW_US[1]}u",
             'echo "out_low = $&out_low"', 'echo "out_high = $&out_high"'])
