@@ -2,6 +2,23 @@
 
 Each note is a failure met while building the first cut, with its cause and the fix. Figures are from the schematic (plain ngspice runs of the block benches while designing, or `signoff sim` where a bench is named).
 
+## Chopping in simulation
+
+**PH never chopped.** In the function bench's own deck at tt on revision 1's netlist, chop_ctrl's second flip-flop never followed the first, so PH stayed at HOLD_PH from 8 to 32 us (mean 0 V, no rising edge) and the "chopped" gain was the held one. Mismatch samples skipped single periods in the same way. Cause: under ngspice's default truncation tolerance (trtol=7) the time step can jump over the kit flip-flop's internal transition. The sign-off figures of revision 1 were therefore partly held figures. Fix: every chopped bench and the trim search now check PH over their measuring window (mean at half the supply, exactly one rising edge a period, `tb/ph_chops.inc`) and give no figure otherwise, and the configuration sets trtol=1 for every deck.
+
+The setting was chosen on a PH-check deck of the whole circuit (revision 1 with the new ports), 10 fixed-seed samples at each of the three corners, through `signoff sim` while designing:
+
+| setting | PH chopped | run time, one tt run |
+|---|---|---|
+| default (trtol=7), 2 ns step limit | no (tt, nominal) | 45 s |
+| method=gear, 2 ns | 16 of 18 runs finished (tt samples 8 and 9 lost periods) | 49 s |
+| trtol=3, 2 ns | 30 of 30 | 61 s |
+| trtol=3, 5 ns | 29 of 30 (fast_hot sample 9 lost one period) | 40 s |
+| trtol=1, 2 ns | every run tried | 76 s |
+| trtol=1, 5 ns | 30 of 30 | about 50 s |
+
+The chopped benches now use a 5 ns step limit with trtol=1. The 5 ns limit moved the chopped gain by less than 0.001% against 2 ns. Every revision-1 figure that came from a chopped bench was measured again on revision 2 (see the README's results).
+
 ## Transconductors
 
 **Tail output resistance shunts R.** A plain W=16 L=4 tail has about 150 kΩ at 0.35 V and 450 kΩ at 0.5 V, and it sits in parallel with R/2. That cut the effective R by 6 to 18% and moved it with common mode (gm_in) and supply (gm_fb), about −0.9% of gain at slow_cold. Longer L did not help, because the tail V_DS sits in the knee of the device. Fix: self-cascode tails (a linear-region bottom device of NBT or PBS units under a wide weak-inversion top device), which give three to four times the output resistance at 0.3 to 0.5 V.
