@@ -47,6 +47,23 @@ def test_finds_nearest_code_within_budget(gain_at_16):
     assert len(set(calls)) == len(calls)
 
 
+@pytest.mark.parametrize("gain_at_16", [18.9, 19.3, 19.7, 19.93, 20.04, 20.6, 21.1])
+def test_divider_shaped_gain_takes_few_measurements(gain_at_16):
+    # the real gain follows 1/beta(code) of the divider's design
+    gains = {c: gain_at_16 * trim.divider_ratio(16, c) for c in range(32)}
+    measure, calls = counted(gains)
+    code, _ = trim.search(measure)
+    assert code == nearest(gains)
+    assert len(calls) <= 3
+
+
+def test_trim_point_is_recognised_and_nothing_else():
+    assert trim.at_trim_point(1.8, 27.0, 1.15)
+    assert not trim.at_trim_point(1.62, 27.0, 1.15)
+    assert not trim.at_trim_point(1.8, 0.0, 1.15)
+    assert not trim.at_trim_point(1.8, 27.0, 1.0)
+
+
 def test_known_answer_catches_a_factor_of_two_in_the_step():
     # 20/19.2 over 0.4 % steps is 10.2 codes up: code 26, not 21 or 36
     code, _ = trim.search(counted(curve(19.2))[0])

@@ -14,10 +14,11 @@ import re
 import subprocess
 import sys
 
+from gen_fb_div import beta
+
 TARGET_GAIN = 20.0
 CODES = range(0, 32)
 MIDDLE_CODE = 16
-DESIGN_STEP = 0.004          # relative gain per code of the divider
 MEASUREMENT_BUDGET = 4
 
 TRIM_TEMP = 27.0
@@ -76,8 +77,35 @@ def crossing(gains, target=TARGET_GAIN):
     return a + (target - gains[a]) / slope
 
 
+def divider_ratio(code_from, code_to):
+    """Gain at code_to over gain at code_from, from the divider's design (beta ratios)."""
+    return float(beta(code_from) / beta(code_to))
+
+
+def predicted_code(code, gain, target=TARGET_GAIN):
+    """Code whose gain, scaled from one measurement by the divider's ratios, lies nearest the target."""
+    return min(CODES, key=lambda c: (abs(gain * divider_ratio(code, c) - target), c))
+
+
+def bracketed(gains, code, target=TARGET_GAIN):
+    """A measured neighbour lies on the other side of the target from code."""
+    side = gains[code] - target
+    return any(n in gains and (gains[n] - target) * side <= 0 for n in (code - 1, code + 1))
+
+
+def near_enough(gains, code, target=TARGET_GAIN):
+    """Within a quarter of the smaller design step of the target: no neighbour can be nearer,
+    even where a real step is half the design step."""
+    steps = [abs(divider_ratio(code, n) - 1) for n in (code - 1, code + 1) if n in CODES]
+    return abs(gains[code] / target - 1) <= 0.25 * min(steps)
+
+
 def search(measure, target=TARGET_GAIN, budget=MEASUREMENT_BUDGET):
-    """Find the code nearest the target with at most `budget` calls of measure(code)."""
+    """Find the code nearest the target with at most `budget` calls of measure(code).
+
+    The first measurement, at the middle code, is scaled by the divider's design
+    ratios to a first guess; then secants, until the best code is near enough,
+    bracketed by a measured neighbour, or at the end of the range."""
     gains = {}
 
     def take(code):
@@ -87,17 +115,19 @@ def search(measure, target=TARGET_GAIN, budget=MEASUREMENT_BUDGET):
         gains[code] = gain
 
     take(MIDDLE_CODE)
-
-    # first guess from the divider's design step, then secants
-    guess = MIDDLE_CODE + round(math.log(target / gains[MIDDLE_CODE]) / math.log1p(DESIGN_STEP))
-    guess = clamp(guess)
-    if guess == MIDDLE_CODE:
-        guess = clamp(MIDDLE_CODE + (1 if gains[MIDDLE_CODE] < target else -1))
+    guess = predicted_code(MIDDLE_CODE, gains[MIDDLE_CODE], target)
     if guess != MIDDLE_CODE:
         take(guess)
 
-    while len(gains) < budget and len(gains) >= 2:
-        estimate = crossing(gains, target)
+    while len(gains) < budget:
+        best = pick_best(gains, target)
+        if near_enough(gains, best, target) or bracketed(gains, best, target):
+            break
+        if len(gains) == 1:
+            toward = 1 if gains[best] < target else -1
+            estimate = best + toward * 0.5
+        else:
+            estimate = crossing(gains, target)
         near = {clamp(math.floor(estimate)), clamp(math.ceil(estimate))}
         fresh = sorted(near - set(gains), key=lambda c: (abs(c - estimate), c))
         if not fresh:
@@ -235,6 +265,11 @@ class Session:
         self.log.close()
 
 
+def at_trim_point(vdd, temp, vcm):
+    """The corner's conditions are the trim's own, so the search already measured the trimmed gain."""
+    return (vdd, temp, vcm) == (TRIM_VDD, TRIM_TEMP, TRIM_VCM)
+
+
 def corner_conditions(environ):
     try:
         return (float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
@@ -267,7 +302,10 @@ def main():
             return gain
 
         code, gains = search(measure)
-        trimmed = session.gain(code, vdd, temp, vcm)
+        if at_trim_point(vdd, temp, vcm):
+            trimmed = gains[code]
+        else:
+            trimmed = session.gain(code, vdd, temp, vcm)
     finally:
         session.close()
 
