@@ -10,7 +10,7 @@ XMPN NBT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.
 XMNN NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBT unit as defined
 * PBO: out_stage load unit at 5 uA
 XMNO PBO IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
-XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.31 uA/sq, load saturates at 0.2 V
+XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=4 nf=1 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ PBO unit: 0.31 uA/sq, load saturates at 0.2 V; area for out_stage's current match
 * PBC: fold replica in triode under a dense cascode replica; fold V_SD 0.26 V at tt
 XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode

@@ -65,26 +65,62 @@ XMFB1_P DB1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd
 XMFB2_N DB DB1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as side A
 XMFB2_P DB DB1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as side A
 
-* output-chopper drives: two inverters from each input-chopper drive
-XMO1OA_N OAI PA VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PA
-XMO1OA_P OAI PA VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMO2OA_N OA OAI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
-XMO2OA_P OA OAI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMO1OAB_N OABI PAB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PAB
-XMO1OAB_P OABI PAB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMO2OAB_N OAB OABI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
-XMO2OAB_P OAB OABI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMO1OB_N OBI PB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PB
-XMO1OB_P OBI PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMO2OB_N OB OBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
-XMO2OB_P OB OBI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMO1OBB_N OBBI PBB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on PBB
-XMO1OBB_P OBBI PBB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMO2OBB_N OBB OBBI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gates
-XMO2OBB_P OBB OBBI VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* output-chopper drives: a second break-before-make pair with a short gap,
+* delayed so that its transitions sit in the middle of the PA/PB gap. The gap is
+* one NOR and two inverters: the cascode currents have no path while it lasts.
+* delay to the centre of the PA/PB gap
+XMQA1_N QA1 PHA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L sets the centring delay
+XMQA1_P QA1 PHA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQA2_N OPHA QA1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQA2_P OPHA QA1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQB1_N QB1 PHB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as side A
+XMQB1_P QB1 PHB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQB2_N OPHB QB1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQB2_P OPHB QB1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* side A: ONA = NOR(OPHA, ONB2)
+XMONA_P1 ONAP OPHA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONA_P2 ONA ONB2 ONAP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONA_N1 ONA OPHA VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMONA_N2 ONA ONB2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOBA1_N OMA ONA VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMOBA1_P OMA ONA VDD VDD sky130_fd_pr__pfet_01v8 W=1.7 L=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMOBA2_N ONA2 OMA VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMOBA2_P ONA2 OMA VDD VDD sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* side A output split: OA through an inverter, OAB through an always-on TG of equal delay
+XMOXA_N OXA ONA2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMOXA_P OXA ONA2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOYA_N ONA2 VDD OYA VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMOYA_P ONA2 VSS OYA VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMODA_N OA OXA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom switch gates, 0.05 pF
+XMODA_P OA OXA VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMODAB_N OAB OYA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top switch gates, 0.1 pF
+XMODAB_P OAB OYA VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* side B: ONB = NOR(OPHB, ONA2), same sizes as side A
+XMONB_P1 ONBP OPHB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONB_P2 ONB ONA2 ONBP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMONB_N1 ONB OPHB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMONB_N2 ONB ONA2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOBB1_N OMB ONB VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMOBB1_P OMB ONB VDD VDD sky130_fd_pr__pfet_01v8 W=1.7 L=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMOBB2_N ONB2 OMB VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMOBB2_P ONB2 OMB VDD VDD sky130_fd_pr__pfet_01v8 W=3.4 L=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMOXB_N OXB ONB2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMOXB_P OXB ONB2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOYB_N ONB2 VDD OYB VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMOYB_P ONB2 VSS OYB VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMODB_N OB OXB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMODB_P OB OXB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMODBB_N OBB OYB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMODBB_P OBB OYB VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 Cw_PA PA VSS 20f $ wire estimate
 Cw_PAB PAB VSS 20f $ wire estimate
 Cw_PB PB VSS 20f $ wire estimate
 Cw_PBB PBB VSS 20f $ wire estimate
+Cw_OA OA VSS 20f $ wire estimate
+Cw_OAB OAB VSS 20f $ wire estimate
+Cw_OB OB VSS 20f $ wire estimate
+Cw_OBB OBB VSS 20f $ wire estimate
 .ends chop_drv

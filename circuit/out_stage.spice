@@ -1,9 +1,28 @@
-* out_stage: class-A NMOS common source with PMOS load and Miller compensation
+* out_stage: class A, NMOS input at M1's density, nested Miller compensation
 .subckt out_stage VDD VSS SO OUT PBO
-XMN OUT SO VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 12 of M1's W=5 fingers, SO rests at V_B
-XMP OUT PBO VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=1 nf=12 ad=27.84 as=32.48 pd=195.48 ps=228.06 $ 12 PBO units, 60 uA
-* Miller capacitor with zero resistor
+
+* input device: a copy of M1 at its current, so SO rests at V_B. Its current
+* is set by the bias (7 N-sink currents), not by the load, so V_GS stays put over
+* the output range.
+XMA SA SO VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ a copy of M1 at M1's current
+XMAC SD NB SA SA sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=104.9 ps=125.8 $ holds MA's V_DS near V_X
+XMPD SD SD VDD VDD sky130_fd_pr__pfet_01v8 W=112 L=2 nf=7 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 7 fingers: MA carries 7 N-sink currents, M1's 70 uA
+XMPM N SD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one MPD finger
+
+* N sink from two PBO units; its diode also biases the input cascode
+XMPB NB PBO VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=4 nf=2 ad=18.56 as=37.12 pd=129.16 ps=258.32 $ two PBO units, 10 uA; area for a 0.5% match
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.25 uA/sq, area for a 0.3% match
+XMNS N NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMNB
+
+* output device and load
+XMO OUT N VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=104.9 ps=125.8 $ 0.3 uA/sq: V_DSAT below 0.1 V; gm/C_L above 20 MHz
+XMPL OUT PBO VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ PBO density at L=1 (short for its gate area), about 60 uA
+
+* outer Miller capacitor with zero resistor, inner one to N
 XCM SO CZ sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF sets f_u; bottom plate on the low-impedance side
-XRZ OUT CZ VSS sky130_fd_pr__res_high_po_0p69 L=6 $ about 3 kOhm, zero above gm_o/C_L
+XRZ OUT CZ VSS sky130_fd_pr__res_high_po_0p69 L=6 $ about 3 kOhm
+XCM2 N OUT sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 $ 0.5 pF: inner loop poles near 30 MHz
+
 Cw_SO SO VSS 10f $ wire estimate
+Cw_N N VSS 5f $ wire estimate
 .ends out_stage

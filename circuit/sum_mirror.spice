@@ -1,23 +1,37 @@
 * sum_mirror: self-biased NMOS cascode summing mirror, replica composite, bottom output chopper
-* 48 uA in each summing branch, 88 uA in M1 and M2
+* 34 uA in each summing branch, 74 uA in M1 and M2
 .subckt sum_mirror VDD VSS G GR SO EL ER OA OAB OB OBB
+
 * composite input device; M6 in its own p-well at A (no body effect in V_G), M5 in a p-well at B
-XM6 G G A A sky130_fd_pr__nfet_01v8 W=300 L=0.35 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64 $ 0.06 uA/sq, short L: lowest V_GS per fF
-XM5 A G B B sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ A6/A5 = 17.6, V_DS5 0.15 V sets V_X
-* cascodes, own p-wells at their sources
-XM3 B A S3 S3 sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64 $ 0.08 uA/sq: low V_GS, g_s 1.3 mS
-XM4 SO A S4 S4 sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64 $ matches M3; L=0.5 for r_ds, A pole
-* bottom output chopper, NMOS only (nodes near 0.25 V)
-XSA1 EL OA S3 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 50 Ohm, small against 1/g_s of M3
-XSA2 ER OA S4 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSB1 EL OB S4 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSB2 ER OB S3 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* mirror devices, 88 uA each; unit finger W=5 L=1 at 4.9 uA
-XM1 EL B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 1 uA/sq; L=1: longer L gains no g_ds, costs B pole
+XM6 G G A A sky130_fd_pr__nfet_01v8 W=300 L=0.35 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64 $ 0.04 uA/sq, short L: lowest V_GS per fF
+XM5 A G B B sky130_fd_pr__nfet_01v8 W=34 L=1.05 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ A6/A5 = 26 at 6x the area: its V_T moves V_G - V_B
+
+* cascodes, own p-wells at their sources; gm_fb's currents enter the sources
+XM3 D3 A EL EL sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12 $ 0.14 uA/sq; W sets most of C_d
+XM4 D4 A ER ER sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12 $ matches M3
+
+* bottom output chopper at the cascode drains, NMOS only (nodes near 0.65 V)
+XSA3 D3 OA B VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 0.5 kOhm, 17 mV at 34 uA
+XSA4 D4 OA SO VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XSB3 D3 OB SO VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XSB4 D4 OB B VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* mirror devices, 74 uA each; unit finger W=5 L=1
+XM1 EL B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 0.8 uA/sq; L=1: longer L gains no g_ds, costs B pole
 XM2 ER B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ matches M1
+
 * replica composite GR to SO, wells as M6, M5
 XM6R GR GR AR AR sky130_fd_pr__nfet_01v8 W=300 L=0.35 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64 $ as M6, GR rests at V_G
-XM5R AR GR SO SO sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ as M5
+XM5R AR GR SO SO sky130_fd_pr__nfet_01v8 W=34 L=1.05 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ as M5
+
+* G and GR hold still while the top switches trade channel charge; the
+* composites' exponential V-I otherwise rectifies the swing into about 1 fC
+* per transition at SO
+XCG G VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF
+XCGR GR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ matches XCG
+
 Cw_B B VSS 20f $ wire estimate
 Cw_A A VSS 10f $ wire estimate
+Cw_D3 D3 VSS 5f $ wire estimate
+Cw_D4 D4 VSS 5f $ wire estimate
 .ends sum_mirror

@@ -1,17 +1,25 @@
-* sum_src: PMOS fold sources, top output chopper and PMOS cascodes of the summing path
-* 79 uA per fold source: 31 uA to gm_in, 48 uA in each summing branch
+* sum_src: PMOS fold sources, PMOS cascodes, top output chopper at the cascode drains
+* 64 uA per fold source: 30 uA to gm_in, 34 uA in each summing branch
 .subckt sum_src VDD DL DR G GR PBS PBC OA OAB OB OBB
-* fold sources, 16 units each; unit W=18 L=4 carries the W=8 L=2 PBS current at 0.3 V
-XMFL DL PBS VDD VDD sky130_fd_pr__pfet_01v8 W=288 L=4 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22 $ L=4 for 30% less g_ds than L=2
-XMFR DR PBS VDD VDD sky130_fd_pr__pfet_01v8 W=288 L=4 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22 $ matches XMFL
-* top output chopper, PMOS only (NMOS has no drive near VDD)
-XSAL DL OAB CSL VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 250 Ohm, 12 mV drop
-XSAR DR OAB CSR VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSBL DL OBB CSR VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSBR DR OBB CSL VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cascodes, 48 uA each, body at VDD (g_mb adds to g_s)
-XMCL G PBC CSL VDD sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22 $ 0.09 uA/sq, low V_DSAT, high g_s
-XMCR GR PBC CSR VDD sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22 $ matches XMCL
+
+* fold sources, 13 units each; unit W=18 L=4 carries the W=8 L=2 PBS current at 0.3 V
+XMFL DL PBS VDD VDD sky130_fd_pr__pfet_01v8 W=234 L=4 nf=13 ad=36.54 as=36.54 pd=254.3 ps=254.3 $ L=4 for 30% less g_ds than L=2
+XMFR DR PBS VDD VDD sky130_fd_pr__pfet_01v8 W=234 L=4 nf=13 ad=36.54 as=36.54 pd=254.3 ps=254.3 $ matches XMFL
+
+* cascodes, body at VDD (g_mb adds to g_s)
+XMCL CL PBC DL VDD sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=8 ad=20.88 as=26.1 pd=148.64 ps=185.8 $ 0.12 uA/sq; W sets most of C_d
+XMCR CR PBC DR VDD sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=8 ad=20.88 as=26.1 pd=148.64 ps=185.8 $ matches XMCL
+
+* top output chopper, PMOS only: near V_G the NMOS of a gate has no drive.
+* Each node meets one switch turning off and a matched one turning on at every
+* transition, so their gate charges cancel there.
+XSAL CL OAB G VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 0.6 kOhm at slow_cold, 20 mV at 34 uA
+XSAR CR OAB GR VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XSBL CL OBB GR VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XSBR CR OBB G VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+
 Cw_DL DL VDD 10f $ wire estimate
 Cw_DR DR VDD 10f $ wire estimate
+Cw_CL CL VDD 5f $ wire estimate
+Cw_CR CR VDD 5f $ wire estimate
 .ends sum_src

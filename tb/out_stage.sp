@@ -53,7 +53,7 @@ let vso = v(so)
 let vo = v(out)
 let gain = -deriv(vo)/deriv(vso)
 let gain_db_v = db(abs(gain) + 1e-6)
-foreach f gain_db g_min g_max out_min out_max i_mn_ua
+foreach f gain_db g_min g_max out_min out_max so_lo so_hi
   let $f = -1e30
 end
 meas dc gain_db find gain_db_v when vo=0.3
@@ -62,6 +62,15 @@ meas dc out_min find vo when gain_db_v=g_half rise=1
 meas dc out_max find vo when gain_db_v=g_half fall=last
 meas dc g_min find gain_db_v when vo=0.1
 meas dc g_max find gain_db_v when vo=1.4
+* input level over the output range: SO must stay at V_B
+meas dc so_lo find vso when vo=0.2
+meas dc so_hi find vso when vo=1.3
+if (so_lo > -1e29) & (so_hi > -1e29)
+  let so_shift_mv = (so_hi - so_lo)*1000
+  echo "so_shift_mv = $&so_shift_mv"
+else
+  echo "so_shift_mv = failed"
+end
 foreach f gain_db out_min out_max g_min g_max
   let tmp = $f
   if tmp > -1e29

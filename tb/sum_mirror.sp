@@ -1,27 +1,37 @@
-* sum_mirror bench: summing path (sum_src, sum_mirror, out_stage, bias) with ideal transconductor currents
+* sum_mirror bench: summing path (sum_src, sum_mirror, out_stage, bias, chop_drv) with ideal transconductor currents
 .include circuit/bias.spice
 .include circuit/sum_src.spice
 .include circuit/sum_mirror.spice
 .include circuit/out_stage.spice
+.include circuit/chop_drv.spice
 
-* supplies, bias input, phase A held (phase B set in .control)
+* supplies, bias input, reference
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
-VPA pa 0 {vdd}
-VPAB pab 0 0
-VPB pb 0 0
-VPBB pbb 0 {vdd}
 VREF vref 0 0.3
+
+* PH from a kit buffer: held low (phase A) or high (phase B), or a 1 MHz clock
+VPHD phd 0 dc 0
+VPHB phc phd dc 0 pulse(0 0 2u 0.7n 0.7n 2u 1)
+VPHC phs phc dc 0 pulse(0 0 4.5u 0.7n 0.7n 499.3n 1u)
+RPH phs phr 50
+XPH phr 0 0 vdd vdd phk sky130_fd_sc_hd__buf_1
+XD vdd 0 phk pa pab pb pbb oad oabd obd obbd chop_drv
+* output-chopper drives pass through; offsets of vdd open every switch (C_d runs)
+VOA oa oad 0
+VOAB oab oabd 0
+VOB ob obd 0
+VOBB obb obbd 0
 
 * device under test
 XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
-XS vdd dl dr g gr pbs pbc pa pab pb pbb sum_src
-XM vdd 0 g gr so el er pa pab pb pbb sum_mirror
+XS vdd dl dr g gr pbs pbc oa oab ob obb sum_src
+XM vdd 0 g gr so el er oa oab ob obb sum_mirror
 XO vdd 0 so out pbo out_stage
 
-* gm_in drains (sinks) and gm_fb drains (sources)
-IDL dl 0 dc 40u ac 0
-IDR dr 0 dc 40u ac 0
+* gm_in drains (sinks, 30 uA a side) and gm_fb drains (sources, 40 uA a side)
+IDL dl 0 dc 30u ac 0
+IDR dr 0 dc 30u ac 0
 IEL 0 el dc 40u ac 0
 IER 0 er dc 40u ac 0
 
@@ -30,29 +40,58 @@ RL out 0 100k
 CL out 0 5p
 RFB out vref 100k
 
-* DC servo: sets OUT = VREF through ER, open above 1e-12 Hz
+* DC servo: sets OUT = VTGT through ER, open above 1e-12 Hz
+VTGT vtgt 0 0.3
 RSV out outf 1G
 CSV outf 0 1k
-GSV 0 er outf vref 1m
+GSV 0 er outf vtgt 1m
 
-* AC short at SO (1 F), removed for the R_SO run
+* SO held by 1 F (AC short, and a fixed level in the transient), removed for the R_SO run
 VAM so som 0
 CSH som 0 1
 ISO 0 so dc 0 ac 0
+* known charge at SO for the check of the charge figure: 1 fC at every PH edge
+ICAL 0 so dc 0 pulse(0 0 0.2n 0.1n 0.1n 0.9n 0.5u)
+
+* C_d runs: each switched drain node held at DC by 1 S through a 1e6 s low-pass
+* (open at 10 MHz); gain 0 otherwise. A known capacitor checks the C_d figure.
+EHCL ecl 0 xs.cl g 1
+RHCL ecl fcl 1
+CHCL fcl 0 1e6
+GHCL xs.cl g fcl 0 0
+EHCR ecr 0 xs.cr gr 1
+RHCR ecr fcr 1
+CHCR fcr 0 1e6
+GHCR xs.cr gr fcr 0 0
+EHD3 ed3 0 xm.d3 xm.b 1
+RHD3 ed3 fd3 1
+CHD3 fd3 0 1e6
+GHD3 xm.d3 xm.b fd3 0 0
+EHD4 ed4 0 xm.d4 so 1
+RHD4 ed4 fd4 1
+CHD4 fd4 0 1e6
+GHD4 xm.d4 so fd4 0 0
+ICDL 0 xs.cl dc 0 ac 0
+ICDR 0 xs.cr dc 0 ac 0
+ICD3 0 xm.d3 dc 0 ac 0
+ICD4 0 xm.d4 dc 0 ac 0
+CCAL xs.cl 0 1e-21
 
 .control
 set num_threads=1
 let vd = 0
 let sgn = 1
 let ph = 0
+let lev = 0
+let nd = 0
+let qrun = 0
+let q_main = -1e30
+let cd_cl0 = 0
 * phase A first (sgn = 1), then phase B (sgn = -1: every chopper crossed)
 while ph < 2
 if ph = 1
   echo "---- phase B"
-  alter @vpa[dc] = 0
-  alter @vpab[dc] = $&vd
-  alter @vpb[dc] = $&vd
-  alter @vpbb[dc] = 0
+  alter @vphd[dc] = $&vd
   let sgn = -1
   alter @gsv[gain] = -1m
   alter csh = 1
@@ -63,7 +102,7 @@ end
 
 * operating point from a transient (the servo holds it)
 tran 10n 2u
-foreach f v_vdd v_g v_gr v_b v_a v_so v_x1 v_x2 v_dl v_dr v_csl v_out v_pbc v_pbo v_pbs v_nbt v_ibias i_vdd
+foreach f v_vdd v_g v_gr v_b v_a v_so v_x1 v_x2 v_dl v_dr v_cl v_out v_pbc v_pbo v_pbs v_nbt v_ibias i_vdd
   let $f = -1e30
 end
 meas tran v_vdd avg v(vdd) from=1u to=2u
@@ -76,7 +115,7 @@ meas tran v_x1 avg v(el) from=1u to=2u
 meas tran v_x2 avg v(er) from=1u to=2u
 meas tran v_dl avg v(dl) from=1u to=2u
 meas tran v_dr avg v(dr) from=1u to=2u
-meas tran v_csl avg v(xs.csl) from=1u to=2u
+meas tran v_cl avg v(xs.cl) from=1u to=2u
 meas tran v_out avg v(out) from=1u to=2u
 meas tran v_pbc avg v(pbc) from=1u to=2u
 meas tran v_pbo avg v(pbo) from=1u to=2u
@@ -89,7 +128,7 @@ let v_gr_g_mv = (v_gr - v_g)*1000
 let v_so_b_mv = (v_so - v_b)*1000
 let v_ds5_mv = (v_a - v_b)*1000
 let v_sd_fold = v_vdd - v_dl
-let v_sd_casc = v_csl - v_g
+let v_sd_casc = v_dl - v_cl
 let m1_vds_vdsat = v_x1 - @m.xm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let fold_vds_vdsat = v_sd_fold - abs(@m.xs.xmfl.msky130_fd_pr__pfet_01v8[vdsat])
 let casc_vds_vdsat = v_sd_casc - abs(@m.xs.xmcl.msky130_fd_pr__pfet_01v8[vdsat])
@@ -255,6 +294,175 @@ end
 alter @iel[acmag] = 0
 alter @ier[acmag] = 0
 let ph = ph + 1
+end
+* ---- phase A again for the level, C_d and charge runs
+alter @vphd[dc] = 0
+let sgn = 1
+alter @gsv[gain] = 1m
+alter csh = 1
+alter @iso[acmag] = 0
+
+* V_SO - V_B and V_GR - V_G with OUT at 0.2 and 1.3 V
+let lev = 0
+while lev < 2
+  if lev = 0
+    alter @vtgt[dc] = 0.2
+    set levname = "0p2"
+  else
+    alter @vtgt[dc] = 1.3
+    set levname = "1p3"
+  end
+  tran 10n 2u
+  foreach f lv_g lv_gr lv_b lv_so lv_out
+    let $f = -1e30
+  end
+  meas tran lv_g avg v(g) from=1u to=2u
+  meas tran lv_gr avg v(gr) from=1u to=2u
+  meas tran lv_b avg v(xm.b) from=1u to=2u
+  meas tran lv_so avg v(so) from=1u to=2u
+  meas tran lv_out avg v(out) from=1u to=2u
+  let tend = time[length(time)-1]
+  if (tend lt 1.99u)
+    let lv_out = -1e30
+  end
+  if (lv_g > -1e29) & (lv_gr > -1e29) & (lv_b > -1e29) & (lv_so > -1e29) & (lv_out > -1e29)
+    let dso = (lv_so - lv_b)*1000
+    let dgr = (lv_gr - lv_g)*1000
+    echo "v_so_b_mv_$levname = $&dso"
+    echo "v_gr_g_mv_$levname = $&dgr"
+    echo "v_out_$levname = $&lv_out"
+  else
+    echo "v_so_b_mv_$levname = failed"
+    echo "v_gr_g_mv_$levname = failed"
+  end
+  let lev = lev + 1
+end
+alter @vtgt[dc] = 0.3
+
+* C_d: every output-chopper switch open, each drain node held at DC through
+* 1 MH, 1 A at 10 MHz into one node at a time: C_d = Im(Y)/omega.
+* Run 4 repeats run 0 with a known 50 fF on CL.
+alter @voa[dc] = -$&vd
+alter @voab[dc] = $&vd
+alter @ghcl[gain] = 1
+alter @ghcr[gain] = 1
+alter @ghd3[gain] = 1
+alter @ghd4[gain] = 1
+let nd = 0
+while nd < 5
+  alter @icdl[acmag] = 0
+  alter @icdr[acmag] = 0
+  alter @icd3[acmag] = 0
+  alter @icd4[acmag] = 0
+  if (nd = 0) | (nd = 4)
+    alter @icdl[acmag] = 1
+  end
+  if nd = 1
+    alter @icdr[acmag] = 1
+  end
+  if nd = 2
+    alter @icd3[acmag] = 1
+  end
+  if nd = 3
+    alter @icd4[acmag] = 1
+  end
+  if nd = 4
+    alter ccal = 50f
+  end
+  ac lin 1 10e6 10e6
+  if (nd = 0) | (nd = 4)
+    let cdv = imag(1/v(xs.cl))/(2*pi*10e6)*1e15
+    set cdname = "cd_cl_ff"
+  end
+  if nd = 1
+    let cdv = imag(1/v(xs.cr))/(2*pi*10e6)*1e15
+    set cdname = "cd_cr_ff"
+  end
+  if nd = 2
+    let cdv = imag(1/v(xm.d3))/(2*pi*10e6)*1e15
+    set cdname = "cd_d3_ff"
+  end
+  if nd = 3
+    let cdv = imag(1/v(xm.d4))/(2*pi*10e6)*1e15
+    set cdname = "cd_d4_ff"
+  end
+  if nd = 0
+    let cd_cl0 = cdv
+  end
+  if nd = 4
+    let cdv = cdv - cd_cl0
+    set cdname = "cd_cal_ff"
+  end
+  if (cdv > 0) & (cdv < 1e4)
+    echo "$cdname = $&cdv"
+  else
+    echo "$cdname = failed"
+  end
+  let nd = nd + 1
+end
+alter ccal = 1e-21
+alter @icdl[acmag] = 0
+alter @voa[dc] = 0
+alter @voab[dc] = 0
+alter @ghcl[gain] = 0
+alter @ghcr[gain] = 0
+alter @ghd3[gain] = 0
+alter @ghd4[gain] = 0
+
+* charge per transition at SO: SO held by 1 F, PH held in A (1-2 us), held in
+* B (3-4 us), then chopped at 1 MHz (6.75-10.75 us, 8 transitions). Run 1 adds
+* a known 1 fC at each PH edge.
+alter @vphb[pulse] = [ 0 $&vd 2u 0.7n 0.7n 2u 1 ]
+alter @vphc[pulse] = [ 0 $&vd 4.5u 0.7n 0.7n 499.3n 1u ]
+let qrun = 0
+while qrun < 2
+  if qrun = 1
+    alter @ical[pulse] = [ 0 1u 4.5u 0.1n 0.1n 0.9n 0.5u ]
+  end
+  tran 2n 11u
+  foreach f ia ib ic phavg cl_max cl_min d3_max d3_min
+    let $f = -1e30
+  end
+  meas tran ia avg i(vam) from=1u to=2u
+  meas tran ib avg i(vam) from=3u to=4u
+  meas tran ic avg i(vam) from=6.75u to=10.75u
+  meas tran phavg avg v(phk) from=6.75u to=10.75u
+  meas tran cl_max max v(xs.cl) from=6.5u to=7.5u
+  meas tran cl_min min v(xs.cl) from=6.5u to=7.5u
+  meas tran d3_max max v(xm.d3) from=6.5u to=7.5u
+  meas tran d3_min min v(xm.d3) from=6.5u to=7.5u
+  let tend = time[length(time)-1]
+  if (tend lt 10.99u)
+    let ic = -1e30
+    let d3_min = -1e30
+  end
+  let phok = (phavg gt 0.4*vd) & (phavg lt 0.6*vd)
+  let qok = (ia gt -1e29) & (ib gt -1e29) & (ic gt -1e29) & phok
+  if qok
+    let q = (ic - (ia + ib)/2)*0.5u*1e15
+  end
+  if qrun = 0
+    if qok
+      let q_main = q
+      echo "q_so_fc = $&q"
+    else
+      echo "q_so_fc = failed"
+    end
+    if (cl_max > -1e29) & (cl_min > -1e29) & (d3_max > -1e29) & (d3_min > -1e29)
+      let swing_cl_mv = (cl_max - cl_min)*1000
+      let swing_d3_mv = (d3_max - d3_min)*1000
+      echo "swing_cl_mv = $&swing_cl_mv"
+      echo "swing_d3_mv = $&swing_d3_mv"
+    end
+  else
+    if qok & (q_main gt -1e29)
+      let q_cal = q - q_main
+      echo "q_cal_fc = $&q_cal"
+    else
+      echo "q_cal_fc = failed"
+    end
+  end
+  let qrun = qrun + 1
 end
 .endc
 .end

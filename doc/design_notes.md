@@ -47,3 +47,19 @@ Each note is a failure met while building the first cut, with its cause and the 
 **Phase-B servo latched** the sum_mirror bench (OUT at 0 V), because the loop polarity of the bench servo flips with the chopper. Fix: the servo sign follows the phase.
 
 **Figures that passed when nothing was measured.** A reading of the benches found three paths to a passing figure without a measurement: chop_ctrl_tran printed a minimum pulse of 10^18 ns when it found fewer than four PH edges, and it counted runt pulses without letting them reach the pulse row; fb_div printed its step figures even when some operating points gave no plot; the common-mode sweep of the transconductors bench would have compared a sweep with itself had the second one failed. Fix: each prints `failed` in those cases, which leaves the row without a value, so the row fails; a runt sets the minimum pulse to zero. A new row, trim_direction, holds no trim step below zero, because the step row alone passes a divider whose codes run the wrong way.
+
+## Output chopper, summing mirror and output stage (revision 2)
+
+Figures in this section are from the schematic, in plain ngspice runs of scratch copies of the benches (sum_mirror bench with ideal transconductor currents, and the offset bench with the raw offset nulled by an ideal current at DL, DR found from the held operating point of the same sample).
+
+**Switched drain capacitance set by overlap, not junctions.** The first sizing kept revision 1's cascode densities and put 110 fF (top) and 210 fF (bottom) on the switched drains. Most of it is gate overlap and fringe (0.28 fF/um for the PMOS, 0.44 fF/um for the NMOS at L=0.5), so only a narrower device helps. Fix: 34 uA in each summing branch (13 fold units), the PMOS cascode at W=144 and M3, M4 at W=120, giving 93 to 96 fF per node at tt.
+
+**Switch size from the measured drop.** A PMOS switch of W=10 L=0.15 at 1.25 V has 950 Ohm at ss and 0 °C, so 20 mV at 34 uA needs about 16 um, a quarter of the first estimate. Fix: W=16 top and W=8 bottom; a larger switch raised the charge per transition in proportion (W=8/16/32: −0.39/−1.24/−3.07 fC).
+
+**Charge per transition from the composite's swing.** With the halves at the drains and a 0.2 ns gap the charge at SO was −1.2 fC per transition, almost all from the top half, nearly independent of the gap from 0 to 0.5 ns and of the edge rate, and growing with switch width. The switch charges cancel on every node by construction, but G and GR swing by 60 mV while they do, and the composites' exponential V-I rectifies the swing, differently on the two sides (G's far end is B, GR's is the held SO). Fix: 1 pF MIM on G and on GR, which gives −0.015 fC at tt. A zero gap helped less (−1.04 fC), and 0.2 ns of overlap gave +4.8 fC.
+
+**Output stage gain.** A single common source into 50 kOhm (load and divider) needs 5 mS for 48 dB, about 300 uA at the density that matches M1. Fix: two stages with nested Miller compensation. The input device, a copy of M1, drives a 7:1 PMOS mirror into a high-impedance node N, and an NMOS common source drives OUT. 69 dB at OUT = 0.3 V, 0.5 pF from OUT to N.
+
+**V_SO − V_B moves with corner.** SO rests at V_B only if the input device runs at M1's density and drain voltage. A plain drain at the mirror diode (0.6 to 0.9 V) cost 3 to 5 mV through DIBL, and a 0.5 um PMOS mirror with unequal V_SD moved its ratio with supply. Fix: a cascode on the input device biased from the N-sink diode (its V_DS 0.18 V against V_X 0.16 V), L=2 mirror, large-area bias mirrors (out_stage's current 1% rms). Open: M1's current is fold − gm_in + gm_fb, which rises 5.6% from tt to fast_hot, while out_stage's follows IBIAS; V_SO − V_B is −0.7 mV at tt and −3.5 mV at fast_hot in the whole circuit.
+
+**Offset follows the composite mismatch.** Over ten tt samples the residual fitted −11 uV + 9.2 uV/mV·(V_SO − V_B) + 13.8 uV/mV·(V_GR − V_G) within 10 uV. V_GR − V_G reached 5 mV because M5 (W=17 L=0.35) is saturated, so its threshold goes straight into V_G − V_B. Fix: M5 and M5R at W=51 L=1.05 (9 times the area), which also lowered V_G by 47 mV.
