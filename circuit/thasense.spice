@@ -23,4 +23,7 @@ xmir VDD VSS G GR SO EL ER OA OAB OB OBB sum_mirror
 
 * output stage
 xout VDD VSS SO OUT PBO out_stage
+
+* offset-reduction loop
+xorl VDD VSS OUT DL DR PA PAB PB PBB RUN RST_N NBR orl
 .ends thasense

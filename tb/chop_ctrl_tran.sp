@@ -1,4 +1,4 @@
-* chop_ctrl transient: synthesised cells driving chop_drv; PH period, duty and shortest pulse across CHOP_EN toggles
+* chop_ctrl transient: synthesised cells driving chop_drv; PH period, duty and shortest pulse across CHOP_EN toggles, RUN against PH
 .include build/chop_ctrl.spice
 .include circuit/chop_drv.spice
 
@@ -22,10 +22,11 @@ XCPBB PBB VSS sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
 
 .control
 set num_threads=1
-save v(VDD) v(PH) v(CLK)
+save v(VDD) v(PH) v(CLK) v(RUN)
 let sent = -1e30
 let hh = 0
 set nfail = 0
+set nrun = 0
 while hh < 2
   tran 0.1n 14u 0 0.2n
   let vh = 0.5*v(VDD)[0]
@@ -135,10 +136,131 @@ while hh < 2
     echo min_pulse_h1_ns = $minp_txt
     echo runts_h1 = $&runts
   end
+
+  * RUN: low in reset; one rise and one fall, each a clock-to-output delay after a
+  * commit edge of CLK (the edge after which CLK equals HOLD_PH); PH toggling
+  * between them, as often as CLK does, and never outside them
+  let run_err = 0
+  let run_rst = sent
+  meas tran run_rst max v(RUN) from=0.1u to=1.2u
+  if (run_rst = sent) | (run_rst > v20)
+    let run_err = run_err + 1
+  end
+  let n_rr = 0
+  let k = 1
+  while k < 10
+    let edge_t = sent
+    meas tran edge_t when v(RUN)=vh rise=$&k from=1.5u
+    if edge_t = sent
+      break
+    end
+    let n_rr = n_rr + 1
+    let k = k + 1
+  end
+  let n_rf = 0
+  let k = 1
+  while k < 10
+    let edge_t = sent
+    meas tran edge_t when v(RUN)=vh fall=$&k from=1.5u
+    if edge_t = sent
+      break
+    end
+    let n_rf = n_rf + 1
+    let k = k + 1
+  end
+  if (n_rr = 1) & (n_rf = 1)
+    meas tran t_rr when v(RUN)=vh rise=1 from=1.5u
+    meas tran t_rf when v(RUN)=vh fall=1 from=1.5u
+    if t_rf < t_rr
+      let run_err = run_err + 1
+    end
+    * nearest CLK edge before each RUN edge: of the commit polarity, within 5 ns
+    let j = 0
+    while j < 2
+      if j = 0
+        let t_run = t_rr
+      else
+        let t_run = t_rf
+      end
+      let t_any = sent
+      let t_commit = sent
+      meas tran t_any when v(CLK)=vh cross=LAST from=1.5u to=$&t_run
+      if hh = 0
+        meas tran t_commit when v(CLK)=vh fall=LAST from=1.5u to=$&t_run
+      else
+        meas tran t_commit when v(CLK)=vh rise=LAST from=1.5u to=$&t_run
+      end
+      if (t_any = sent) | (t_commit = sent)
+        let run_err = run_err + 1
+      else
+        if (t_any > t_commit) | (t_run - t_commit > 5n)
+          let run_err = run_err + 1
+        end
+      end
+      let j = j + 1
+    end
+    * edge counts of CLK and PH inside the RUN-high interval, and of PH outside it
+    let t_end = t_rf + 10n
+    let n_clk = 0
+    let k = 1
+    while k < 60
+      let edge_t = sent
+      meas tran edge_t when v(CLK)=vh cross=$&k from=$&t_rr to=$&t_rf
+      if edge_t = sent
+        break
+      end
+      let n_clk = n_clk + 1
+      let k = k + 1
+    end
+    let n_ph_in = 0
+    let k = 1
+    while k < 60
+      let edge_t = sent
+      meas tran edge_t when v(PH)=vh cross=$&k from=$&t_rr to=$&t_end
+      if edge_t = sent
+        break
+      end
+      let n_ph_in = n_ph_in + 1
+      let k = k + 1
+    end
+    let n_ph_out = 0
+    let k = 1
+    while k < 60
+      let edge_t = sent
+      meas tran edge_t when v(PH)=vh cross=$&k from=1.5u to=$&t_rr
+      if edge_t = sent
+        break
+      end
+      let n_ph_out = n_ph_out + 1
+      let k = k + 1
+    end
+    let k = 1
+    while k < 60
+      let edge_t = sent
+      meas tran edge_t when v(PH)=vh cross=$&k from=$&t_end
+      if edge_t = sent
+        break
+      end
+      let n_ph_out = n_ph_out + 1
+      let k = k + 1
+    end
+    if (n_clk < 4) | (n_ph_in <> n_clk)
+      let run_err = run_err + 1
+    end
+    if n_ph_out > 0
+      let run_err = run_err + 1
+    end
+  else
+    let run_err = run_err + 1
+  end
+  let nr2 = $nrun + run_err
+  set nrun = "$&nr2"
+
   destroy all
   alter VHOLD dc = $vhi
   let hh = hh + 1
 end
+echo run_errors = $nrun
 echo chop_ctrl bench: $nfail measures failed
 .endc
 .end

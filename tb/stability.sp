@@ -11,6 +11,7 @@ xgmfb vdd yp yn el er pbs pbt gm_fb
 xsrc vdd dl dr g gr pbs pbc oa oab ob obb sum_src
 xmir vdd vss g gr so el er oa oab ob obb sum_mirror
 xout vdd vss so outx pbo out_stage
+xorl vdd vss out dl dr pa pab pb pbb run rst_n nbr orl
 .param code=16
 .param vi=1 ii=0
 

@@ -1,0 +1,148 @@
+* thasense orl: residual raw offset after the offset-reduction loop has settled, and its settling time from reset
+.include circuit/thasense.spice
+.include tb/fixture.spice
+.param code=16
+
+* reset at zero input, PH held in phase A and then in phase B; chopped at 20 mV from the
+* release at 6 us to 28 us; then held in phase A and in phase B with the integrators holding
+Vvdd vdd 0 dc {vdd}
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+Vrst rst_n 0 pwl(0 0 6u 0 6.01u {vdd})
+Ven chop_en 0 pwl(0 {vdd} 28u {vdd} 28.01u 0)
+Vhold hold_ph 0 pwl(0 0 3u 0 3.01u {vdd} 5.8u {vdd} 5.81u 0 33u 0 33.01u {vdd})
+Vdiff vdiff 0 pwl(0 0 5.9u 0 5.91u 20m)
+
+.control
+set num_threads=1
+save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2)
+tran 2n 37u
+
+let sent = -1e30
+let vdd_set = v(vdd)[0]
+let vd = v(xdut.xorl.v1) - v(xdut.xorl.v2)
+
+* output levels: loop cleared in phase A and B, then held in phase A and B after settling
+let out_ra = sent
+let out_rb = sent
+let out_a = sent
+let out_b = sent
+meas tran out_ra avg v(out) from=2u to=3u
+meas tran out_rb avg v(out) from=5u to=5.8u
+meas tran out_a avg v(out) from=32u to=33u
+meas tran out_b avg v(out) from=36u to=37u
+
+* PH chopped and RUN high over the last periods before the hold; RUN low in both holds
+let ph_avg = sent
+let run_chop = sent
+let run_hold = sent
+meas tran ph_avg avg v(xdut.ph) from=22u to=28u
+meas tran run_chop min v(xdut.run) from=8u to=28u
+meas tran run_hold max v(xdut.run) from=30u to=37u
+let ph_rises = 0
+let k = 1
+while k < 10
+  let edge_t = sent
+  meas tran edge_t when v(xdut.ph)=vdd_set/2 rise=$&k from=22u to=28u
+  if edge_t = sent
+    break
+  end
+  let ph_rises = ph_rises + 1
+  let k = k + 1
+end
+
+* loop state: integrator difference in reset and held at its final value
+let vd_reset = sent
+let vd_final = sent
+meas tran vd_reset avg vd from=5u to=5.8u
+meas tran vd_final avg vd from=32u to=33u
+
+let ok = 1
+foreach m out_ra out_rb out_a out_b ph_avg run_chop run_hold vd_reset vd_final
+  if $m = sent
+    echo "orl: measure $m failed"
+    let ok = 0
+  end
+end
+if ok = 1
+  if (abs(ph_avg/vdd_set - 0.5) > 0.05) | (ph_rises < 6)
+    echo "orl: PH did not chop (average $&ph_avg V, $&ph_rises rising edges)"
+    let ok = 0
+  end
+  if (run_chop < 0.9*vdd_set) | (run_hold > 0.1*vdd_set)
+    echo "orl: RUN not high while chopping or not low while held"
+    let ok = 0
+  end
+end
+
+if ok = 1
+  * residual: half the phase-A to phase-B difference, input-referred at the nominal gain of 20
+  let resid_mv = (out_a - out_b)/40*1e3
+  echo "orl_resid_mv = $&resid_mv"
+
+  * raw offset before the loop acts, from the held levels in reset. At zero input one phase
+  * stays in the output's linear range for raw offsets up to 45 mV; a level outside
+  * it is replaced by the unchopped level of the final holds, moved by the input step.
+  let vin_step = 20m
+  let lin_a = (out_ra gt 0.15) & (out_ra lt vdd_set - 0.4)
+  let lin_b = (out_rb gt 0.15) & (out_rb lt vdd_set - 0.4)
+  let mid = (out_a + out_b)/2
+  let raw_mv = sent
+  if lin_a & lin_b
+    let raw_mv = (out_ra - out_rb)/40*1e3
+  end
+  if lin_a & (lin_b = 0)
+    let raw_mv = ((out_ra - mid)/20 + vin_step)*1e3
+  end
+  if lin_b & (lin_a = 0)
+    let raw_mv = ((mid - out_rb)/20 - vin_step)*1e3
+  end
+  if raw_mv = sent
+    echo "orl: both reset levels outside the linear range"
+    let ok = 0
+  else
+    let corr_mv = raw_mv - resid_mv
+    echo "orl_raw_mv = $&raw_mv"
+  end
+else
+  echo "orl_resid_mv = failed"
+end
+
+if ok = 1
+  * raw offset left at the end of each chop period, from the integrator difference sampled
+  * just before PH falls; settled from the first sample after which it stays within 0.5 mV
+  let dvd = vd_final - vd_reset
+  let t_settled = sent
+  let n = 0
+  while n < 22
+    let t_k = 6.49u + n*1u
+    let vd_k = sent
+    meas tran vd_k find vd at=$&t_k
+    if vd_k = sent
+      let ok = 0
+      break
+    end
+    if abs(dvd) > 1e-6
+      let left_mv = resid_mv + (vd_final - vd_k)/dvd*corr_mv
+    else
+      let left_mv = resid_mv + corr_mv
+    end
+    if abs(left_mv) > 0.5
+      let t_settled = sent
+    else
+      if t_settled = sent
+        let t_settled = t_k
+      end
+    end
+    let n = n + 1
+  end
+  if (ok = 1) & (t_settled > 0)
+    let settle_us = (t_settled - 6u)*1e6
+    echo "orl_settle_us = $&settle_us"
+  else
+    echo "orl_settle_us = failed"
+  end
+else
+  echo "orl_settle_us = failed"
+end
+.endc
+.end

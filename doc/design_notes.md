@@ -47,3 +47,11 @@ Each note is a failure met while building the first cut, with its cause and the 
 **Phase-B servo latched** the sum_mirror bench (OUT at 0 V), because the loop polarity of the bench servo flips with the chopper. Fix: the servo sign follows the phase.
 
 **Figures that passed when nothing was measured.** A reading of the benches found three paths to a passing figure without a measurement: chop_ctrl_tran printed a minimum pulse of 10^18 ns when it found fewer than four PH edges, and it counted runt pulses without letting them reach the pulse row; fb_div printed its step figures even when some operating points gave no plot; the common-mode sweep of the transconductors bench would have compared a sweep with itself had the second one failed. Fix: each prints `failed` in those cases, which leaves the row without a value, so the row fails; a runt sets the minimum pulse to zero. A new row, trim_direction, holds no trim step below zero, because the step row alone passes a divider whose codes run the wrong way.
+
+## Offset-reduction loop
+
+**Loop sign.** In the first whole-circuit run the phase-A integrator drove the DL side of Gm5, and the integrator difference ran to −1.5 V within 8 us while the output swung rail to rail. Fix: the phase-A integrator drives DR, which closes the loop with negative feedback (tt, mismatch sample 6: residual 0.15 mV from 16.7 mV).
+
+**OTA mirror headroom at slow_cold.** With a W=8 L=4 PMOS mirror at 1.25 uA the mirror node sat at 0.43 V at slow_cold, leaving the input device on that side 0.13 V. Fix: W=16 L=2 at 0.16 uA per square, which puts the node at 0.52 V and leaves 0.21 V.
+
+**Raw offset read from a clipped level.** The first orl bench took the raw offset from the output held in phase A in reset, at 20 mV input. One tt sample with −31 mV of raw offset clipped there at 0.08 V, so the correction, and with it the scale that turns the integrator difference into input-referred offset, read low. Fix: the bench holds the output in both phases in reset at zero input, and uses a level only inside the output's linear range, so one phase always serves up to 45 mV of raw offset.
