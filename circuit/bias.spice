@@ -30,7 +30,9 @@ XRN5 RN4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 * wrong way over corners (high at slow_cold, low at fast_hot).
 XMPT PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMNT PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
-* NBR: plain diode unit until its stack is designed
-XMPNR NBR PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
-XMNNR NBR NBR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBT unit
+* NBR: orl sinks of 2.5 uA, each two W=2 L=4 units in series like this diode stack
+XMPNR1 NBR PBS YR1 VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two PBS units in series, 2.5 uA
+XMPNR2 YR1 PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNNR1 NBR NBR YR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink units
+XMNNR2 YR2 NBR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias
