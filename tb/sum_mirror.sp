@@ -29,9 +29,9 @@ XS vdd dl dr g gr pbs pbc oa oab ob obb sum_src
 XM vdd 0 g gr so el er oa oab ob obb sum_mirror
 XO vdd 0 so out pbo out_stage
 
-* gm_in drains (sinks, 30 uA a side) and gm_fb drains (sources, 40 uA a side)
-IDL dl 0 dc 30u ac 0
-IDR dr 0 dc 30u ac 0
+* gm_in drains (sinks, 34 uA a side as gm_in draws at tt) and gm_fb drains (sources, 40 uA a side)
+IDL dl 0 dc 34u ac 0
+IDR dr 0 dc 34u ac 0
 IEL 0 el dc 40u ac 0
 IER 0 er dc 40u ac 0
 

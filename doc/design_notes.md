@@ -60,6 +60,6 @@ Figures in this section are from the schematic, in plain ngspice runs of scratch
 
 **Output stage gain.** A single common source into 50 kOhm (load and divider) needs 5 mS for 48 dB, about 300 uA at the density that matches M1. Fix: two stages with nested Miller compensation. The input device, a copy of M1, drives a 7:1 PMOS mirror into a high-impedance node N, and an NMOS common source drives OUT. 69 dB at OUT = 0.3 V, 0.5 pF from OUT to N.
 
-**V_SO − V_B moves with corner.** SO rests at V_B only if the input device runs at M1's density and drain voltage. A plain drain at the mirror diode (0.6 to 0.9 V) cost 3 to 5 mV through DIBL, and a 0.5 um PMOS mirror with unequal V_SD moved its ratio with supply. Fix: a cascode on the input device biased from the N-sink diode (its V_DS 0.18 V against V_X 0.16 V), L=2 mirror, large-area bias mirrors (out_stage's current 1% rms). Open: M1's current is fold − gm_in + gm_fb, which rises 5.6% from tt to fast_hot, while out_stage's follows IBIAS; V_SO − V_B is −0.7 mV at tt and −3.5 mV at fast_hot in the whole circuit.
+**V_SO − V_B moves with corner and sample.** SO rests at V_B only if the input device runs at M1's density and drain voltage. A plain drain at the mirror diode (0.6 to 0.9 V) cost 3 to 5 mV through DIBL, a 0.5 um PMOS mirror with unequal V_SD moved its ratio with supply, and a PBO taken from IBIAS missed the PBS line's own error, which M1's current (fold − gm_in + gm_fb) carries: one sample sat at +6.5 mV. Fix: a cascode on the input device biased from the N-sink diode (its V_DS 0.18 V against V_X 0.18 V), an L=2 mirror, PBO copied from PBS through a fold unit, and large-area mirrors in that path. In the whole circuit V_SO − V_B is now −0.8 mV at tt, −2.2 mV at fast_hot and +0.1 mV at slow_cold (nominal devices). Open: gm_in's share of M1's current follows NBT, so fast_hot still sits 2 mV low, and the random part is still about 1.1 mV rms.
 
-**Offset follows the composite mismatch.** Over ten tt samples the residual fitted −11 uV + 9.2 uV/mV·(V_SO − V_B) + 13.8 uV/mV·(V_GR − V_G) within 10 uV. V_GR − V_G reached 5 mV because M5 (W=17 L=0.35) is saturated, so its threshold goes straight into V_G − V_B. Fix: M5 and M5R at W=51 L=1.05 (9 times the area), which also lowered V_G by 47 mV.
+**Offset follows the levels.** Over thirty tt runs (ten samples in each of three sizings) the residual fitted −13 uV + 10 uV/mV·(V_SO − V_B) + 14 uV/mV·(V_GR − V_G) within 11 uV. The intercept is the charge per transition; everything else comes from the two levels. With M5 at W=17 L=0.35, V_GR − V_G reached 5 mV, because M5 is saturated and its threshold goes straight into V_G − V_B. Fix: M5 and M5R at W=34 L=1.05 (six times the area), which leaves the two composites 0.55 mV rms apart. A longer, wider M5 (W=51) lowered V_X to 0.16 V, where M1's current depends on its drain voltage; that doubled the random V_SO − V_B and raised the gain by 2.5%, so it was not kept.
