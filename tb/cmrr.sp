@@ -14,13 +14,14 @@ Vdiff vdiff 0 dc 20m
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * the common mode source steps from 1.0 to 1.3 V at 15 us
-alter @vcm[pwl] = [ 0 1.0 15u 1.0 16u 1.3 ]
-tran 5n 32u
-meas tran out_low avg v(out) from=7u to=15u
-meas tran out_high avg v(out) from=24u to=32u
-set ph_from = 7u
-set ph_to = 32u
-set ph_periods = 25
+alter @vcm[pwl] = [ 0 1.0 28u 1.0 29u 1.3 ]
+* windows open 21 us after reset, once the offset-reduction loop has settled
+tran 5n 39u
+meas tran out_low avg v(out) from=22u to=28u
+meas tran out_high avg v(out) from=33u to=39u
+set ph_from = 22u
+set ph_to = 39u
+set ph_periods = 17
 .include tb/ph_chops.inc
 if ph_chops & (out_low > 0) & (out_high > 0)
   let shift = abs(out_high - out_low)/20

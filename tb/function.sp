@@ -8,17 +8,18 @@ Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0
-Vdiff vdiff 0 pwl(0 0 16u 0 16.1u 40m)
+Vdiff vdiff 0 pwl(0 0 28u 0 28.1u 40m)
 
 .control
 set num_threads=1
 save v(out) v(vdiff) v(vdd) v(xdut.ph)
-tran 5n 32u
-meas tran out_lo avg v(out) from=8u to=16u
-meas tran out_hi avg v(out) from=24u to=32u
-set ph_from = 8u
-set ph_to = 32u
-set ph_periods = 24
+* windows open 21 us after reset, once the offset-reduction loop has settled
+tran 5n 38u
+meas tran out_lo avg v(out) from=22u to=28u
+meas tran out_hi avg v(out) from=32u to=38u
+set ph_from = 22u
+set ph_to = 38u
+set ph_periods = 16
 .include tb/ph_chops.inc
 if ph_chops & (out_lo > 0) & (out_hi > 0)
   let gain = (out_hi - out_lo)/40m

@@ -13,11 +13,12 @@ Vdiff vdiff 0 dc 20m
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
-tran 5n 30u
-meas tran out_pp pp v(out) from=20u to=30u
-meas tran out_mean avg v(out) from=20u to=30u
-set ph_from = 20u
-set ph_to = 30u
+* windows open 21 us after reset, once the offset-reduction loop has settled
+tran 5n 32u
+meas tran out_pp pp v(out) from=22u to=32u
+meas tran out_mean avg v(out) from=22u to=32u
+set ph_from = 22u
+set ph_to = 32u
 set ph_periods = 10
 .include tb/ph_chops.inc
 if ph_chops

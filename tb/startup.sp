@@ -17,13 +17,13 @@ set num_threads=1
 save v(out) v(vdd) i(vcm) v(xdut.ph)
 
 * reference: the settled chopped output at this corner, code and input
-tran 5n 24u
-meas tran out_final avg v(out) from=16u to=24u
-meas tran v_sup avg v(vdd) from=16u to=24u
+tran 5n 30u
+meas tran out_final avg v(out) from=22u to=30u
+meas tran v_sup avg v(vdd) from=22u to=30u
 let v90 = 0.9*v_sup
 let band = 0.01*out_final
-set ph_from = 16u
-set ph_to = 24u
+set ph_from = 22u
+set ph_to = 30u
 set ph_periods = 8
 .include tb/ph_chops.inc
 * plain variables outlive the plot of this run
