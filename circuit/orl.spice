@@ -13,22 +13,22 @@ XRR SR VSS VSS sky130_fd_pr__res_high_po_0p35 l=130 $ as the Gm5 resistors
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ holds VCM against the sense-node kicks
 
 * integrator 1 (phase A): NMOS-input OTA, C_int from V1 to VG1
-XMI1A M1 VCM T1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 0.3 uA/sq; offsets set only the residual ripple
-XMI1B V1 VG1 T1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XML1A M1 M1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64 $ low V_SG keeps XMI1A saturated at 1.62 V
-XML1B V1 M1 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+XMI1A M1 VCM T1 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64 $ 0.3 uA/sq; offsets set only the residual ripple
+XMI1B V1 VG1 T1 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+XML1A M1 M1 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=37.16 ps=55.74 $ low V_SG keeps XMI1A saturated at 1.62 V
+XML1B V1 M1 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=37.16 ps=55.74
 XMT1A T1 NBR TT1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, two NBR units in series
 XMT1B TT1 NBR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCI1 V1 VG1 sky130_fd_pr__cap_mim_m3_1 W=26 L=26 $ C_int, bottom plate on the OTA output
+XCI1 V1 VG1 sky130_fd_pr__cap_mim_m3_1 W=23 L=23 $ C_int, bottom plate on the OTA output
 
 * integrator 2 (phase B), as integrator 1
-XMI2A M2 VCM T2 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMI2B V2 VG2 T2 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XML2A M2 M2 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
-XML2B V2 M2 VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+XMI2A M2 VCM T2 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+XMI2B V2 VG2 T2 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+XML2A M2 M2 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=37.16 ps=55.74
+XML2B V2 M2 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=37.16 ps=55.74
 XMT2A T2 NBR TT2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2B TT2 NBR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCI2 V2 VG2 sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+XCI2 V2 VG2 sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 
 * sense capacitor
 XCS OUT S sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ C_s, bottom plate on OUT

@@ -4,18 +4,19 @@
 .param code=16
 
 * reset at zero input, PH held in phase A and then in phase B; chopped at 20 mV from the
-* release at 6 us to 28 us; then held in phase A and in phase B with the integrators holding
+* release at 6 us to 28 us; then, with the integrators holding, held in phase A and in
+* phase B at 20 mV, and in phase B at zero input for the gain
 Vvdd vdd 0 dc {vdd}
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 6u 0 6.01u {vdd})
 Ven chop_en 0 pwl(0 {vdd} 28u {vdd} 28.01u 0)
 Vhold hold_ph 0 pwl(0 0 3u 0 3.01u {vdd} 5.8u {vdd} 5.81u 0 33u 0 33.01u {vdd})
-Vdiff vdiff 0 pwl(0 0 5.9u 0 5.91u 20m)
+Vdiff vdiff 0 pwl(0 0 5.9u 0 5.91u 20m 37u 20m 37.01u 0)
 
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2)
-tran 2n 37u
+tran 2n 41u
 
 let sent = -1e30
 let vdd_set = v(vdd)[0]
@@ -26,10 +27,12 @@ let out_ra = sent
 let out_rb = sent
 let out_a = sent
 let out_b = sent
+let out_b0 = sent
 meas tran out_ra avg v(out) from=2u to=3u
 meas tran out_rb avg v(out) from=5u to=5.8u
 meas tran out_a avg v(out) from=32u to=33u
 meas tran out_b avg v(out) from=36u to=37u
+meas tran out_b0 avg v(out) from=40u to=41u
 
 * PH chopped and RUN high over the last periods before the hold; RUN low in both holds
 let ph_avg = sent
@@ -37,7 +40,7 @@ let run_chop = sent
 let run_hold = sent
 meas tran ph_avg avg v(xdut.ph) from=22u to=28u
 meas tran run_chop min v(xdut.run) from=8u to=28u
-meas tran run_hold max v(xdut.run) from=30u to=37u
+meas tran run_hold max v(xdut.run) from=30u to=41u
 let ph_rises = 0
 let k = 1
 while k < 10
@@ -57,7 +60,7 @@ meas tran vd_reset avg vd from=5u to=5.8u
 meas tran vd_final avg vd from=32u to=33u
 
 let ok = 1
-foreach m out_ra out_rb out_a out_b ph_avg run_chop run_hold vd_reset vd_final
+foreach m out_ra out_rb out_a out_b out_b0 ph_avg run_chop run_hold vd_reset vd_final
   if $m = sent
     echo "orl: measure $m failed"
     let ok = 0
@@ -75,26 +78,33 @@ if ok = 1
 end
 
 if ok = 1
-  * residual: half the phase-A to phase-B difference, input-referred at the nominal gain of 20
-  let resid_mv = (out_a - out_b)/40*1e3
+  let gain = (out_b - out_b0)/20m
+  if gain lt 1
+    echo "orl: held gain $&gain too low"
+    let ok = 0
+  end
+end
+
+if ok = 1
+  * residual: half the phase-A to phase-B difference, input-referred
+  let resid_mv = (out_a - out_b)/(2*gain)*1e3
   echo "orl_resid_mv = $&resid_mv"
+  echo "orl_gain = $&gain"
 
   * raw offset before the loop acts, from the held levels in reset. At zero input one phase
-  * stays in the output's linear range for raw offsets up to 45 mV; a level outside
-  * it is replaced by the unchopped level of the final holds, moved by the input step.
-  let vin_step = 20m
+  * stays in the output's linear range for raw offsets up to 45 mV; a level outside it is
+  * replaced by the final phase-B level at zero input and the residual.
   let lin_a = (out_ra gt 0.15) & (out_ra lt vdd_set - 0.4)
   let lin_b = (out_rb gt 0.15) & (out_rb lt vdd_set - 0.4)
-  let mid = (out_a + out_b)/2
   let raw_mv = sent
   if lin_a & lin_b
-    let raw_mv = (out_ra - out_rb)/40*1e3
+    let raw_mv = (out_ra - out_rb)/(2*gain)*1e3
   end
   if lin_a & (lin_b = 0)
-    let raw_mv = ((out_ra - mid)/20 + vin_step)*1e3
+    let raw_mv = (out_ra - out_b0)/gain*1e3 - resid_mv
   end
   if lin_b & (lin_a = 0)
-    let raw_mv = ((mid - out_rb)/20 - vin_step)*1e3
+    let raw_mv = (out_b0 - out_rb)/gain*1e3 + resid_mv
   end
   if raw_mv = sent
     echo "orl: both reset levels outside the linear range"

@@ -12,7 +12,7 @@ START, HOLD, RELEASE = 7.5e-6, 29.5e-6, 6e-6
 
 
 def run_bench(tmp_path, **params):
-    values = dict(resid=0.2e-3, raw=10e-3, unchopped=0.1e-3, tau=3e-6, chop_ok=1, run_ok=1)
+    values = dict(resid=0.2e-3, raw=10e-3, unchopped=0.1e-3, gain=20.0, tau=3e-6, chop_ok=1, run_ok=1)
     values.update(params)
     deck = (ROOT / "tb" / "orl.sp").read_text()
     deck = deck.replace(".include circuit/thasense.spice", f".include {ROOT / 'tests/cases/orl_fake_dut.spice'}")
@@ -48,12 +48,13 @@ def expected_settle_us(resid, raw, tau):
     return None if settled is None else (settled - RELEASE) * 1e6
 
 
-# the last two clip the reset level of one phase (raw offset beyond 30 mV at 20 mV input)
-@pytest.mark.parametrize("resid, raw, tau", [(0.2e-3, 10e-3, 3e-6), (-0.2e-3, -10e-3, 3e-6),
-                                             (0.3e-3, -20e-3, 1.5e-6), (-0.1e-3, 45e-3, 2e-6),
-                                             (0.1e-3, -45e-3, 2.5e-6)])
-def test_known_residual_and_settling(tmp_path, resid, raw, tau):
-    figures = run_bench(tmp_path, resid=resid, raw=raw, tau=tau)
+# raw offsets of 45 mV, and 30 mV at a gain of 11, clip the reset level of one phase
+@pytest.mark.parametrize("resid, raw, gain, tau", [(0.2e-3, 10e-3, 20.0, 3e-6), (-0.2e-3, -10e-3, 20.0, 3e-6),
+                                                   (0.3e-3, -20e-3, 20.0, 1.5e-6), (-0.1e-3, 45e-3, 20.0, 2e-6),
+                                                   (0.1e-3, -45e-3, 20.0, 2.5e-6), (0.25e-3, 15e-3, 11.0, 3e-6),
+                                                   (-0.25e-3, 30e-3, 11.0, 3e-6)])
+def test_known_residual_and_settling(tmp_path, resid, raw, gain, tau):
+    figures = run_bench(tmp_path, resid=resid, raw=raw, gain=gain, tau=tau)
     assert float(figures["orl_resid_mv"]) == pytest.approx(resid * 1e3, rel=0.01)
     assert float(figures["orl_raw_mv"]) == pytest.approx(raw * 1e3, rel=0.01)
     expected = expected_settle_us(resid, raw, tau)
@@ -74,8 +75,8 @@ def test_residual_above_budget_gives_no_settling_time(tmp_path):
     assert figures["orl_settle_us"] == "failed"
 
 
-@pytest.mark.parametrize("fault", [{"chop_ok": 0}, {"run_ok": 0}])
-def test_stalled_chopper_or_run_gives_no_figure(tmp_path, fault):
+@pytest.mark.parametrize("fault", [{"chop_ok": 0}, {"run_ok": 0}, {"gain": 0.5}])
+def test_stalled_chopper_run_or_gain_gives_no_figure(tmp_path, fault):
     figures = run_bench(tmp_path, **fault)
     assert figures.get("orl_resid_mv") == "failed"
     assert figures.get("orl_settle_us") == "failed"

@@ -55,3 +55,7 @@ Each note is a failure met while building the first cut, with its cause and the 
 **OTA mirror headroom at slow_cold.** With a W=8 L=4 PMOS mirror at 1.25 uA the mirror node sat at 0.43 V at slow_cold, leaving the input device on that side 0.13 V. Fix: W=16 L=2 at 0.16 uA per square, which puts the node at 0.52 V and leaves 0.21 V.
 
 **Raw offset read from a clipped level.** The first orl bench took the raw offset from the output held in phase A in reset, at 20 mV input. One tt sample with −31 mV of raw offset clipped there at 0.08 V, so the correction, and with it the scale that turns the integrator difference into input-referred offset, read low. Fix: the bench holds the output in both phases in reset at zero input, and uses a level only inside the output's linear range, so one phase always serves up to 45 mV of raw offset.
+
+**Residual read at the wrong gain.** The bench first divided the held phase difference by the nominal gain of 20. At slow_cold the first cut's summing path gives a held gain near 11, so the printed residual (−0.30 mV worst) was about half the real one. Fix: the bench holds phase B once more at zero input after the loop has settled and divides by the gain it measures.
+
+**Slow loop and integrator offsets at slow_cold.** With C_int of 1.35 pF the loop's time constant was 2.6 us at tt and about 4 us at slow_cold, where the first cut's summing path passes less of the DL, DR current to SO; the sample with −28 mV of raw offset took 20.5 us to settle. The residual is the integrators' offset difference referred through the output's triangle (OUT moves by that difference in each phase), and the OTAs' W=16 L=2 PMOS mirrors contributed as much as their input pairs. Fix: C_int 1.06 pF, input pairs W=16 L=4 and mirrors W=32 L=4.
