@@ -94,6 +94,13 @@ Figures in this section are from the schematic, in plain ngspice runs of scratch
 **V_SO − V_B moves with corner and sample.** SO rests at V_B only if the input device runs at M1's density and drain voltage. A plain drain at the mirror diode (0.6 to 0.9 V) cost 3 to 5 mV through DIBL, a 0.5 um PMOS mirror with unequal V_SD moved its ratio with supply, and a PBO taken from IBIAS missed the PBS line's own error, which M1's current (fold − gm_in + gm_fb) carries: one sample sat at +6.5 mV. Fix: a cascode on the input device biased from the N-sink diode (its V_DS 0.18 V against V_X 0.18 V), an L=2 mirror, PBO copied from PBS through a fold unit, and large-area mirrors in that path. In the whole circuit V_SO − V_B is now −0.8 mV at tt, −2.2 mV at fast_hot and +0.1 mV at slow_cold (nominal devices). Open: gm_in's share of M1's current follows NBT, so fast_hot still sits 2 mV low, and the random part is still about 1.1 mV rms.
 
 **Offset follows the levels.** Over thirty tt runs (ten samples in each of three sizings) the residual fitted −13 uV + 10 uV/mV·(V_SO − V_B) + 14 uV/mV·(V_GR − V_G) within 11 uV. The intercept is the charge per transition; everything else comes from the two levels. With M5 at W=17 L=0.35, V_GR − V_G reached 5 mV, because M5 is saturated and its threshold goes straight into V_G − V_B. Fix: M5 and M5R at W=34 L=1.05 (six times the area), which leaves the two composites 0.55 mV rms apart. A longer, wider M5 (W=51) lowered V_X to 0.16 V, where M1's current depends on its drain voltage; that doubled the random V_SO − V_B and raised the gain by 2.5%, so it was not kept.
+
+## Offset-reduction loop
+
+**Loop sign.** In the first whole-circuit run the phase-A integrator drove the DL side of Gm5, and the integrator difference ran to −1.5 V within 8 us while the output swung rail to rail. Fix: the phase-A integrator drives DR, which closes the loop with negative feedback (tt, mismatch sample 6: residual 0.15 mV from 16.7 mV).
+
+**OTA mirror headroom at slow_cold.** With a W=8 L=4 PMOS mirror at 1.25 uA the mirror node sat at 0.43 V at slow_cold, leaving the input device on that side 0.13 V. Fix: W=16 L=2 at 0.16 uA per square, which puts the node at 0.52 V and leaves 0.21 V.
+
 **Raw offset read from a clipped level.** The first orl bench took the raw offset from the output held in phase A in reset, at 20 mV input. One tt sample with −31 mV of raw offset clipped there at 0.08 V, so the correction, and with it the scale that turns the integrator difference into input-referred offset, read low. Fix: the bench holds the output in both phases in reset at zero input, and uses a level only inside the output's linear range, so one phase always serves up to 45 mV of raw offset.
 
 **Residual read at the wrong gain.** The bench first divided the held phase difference by the nominal gain of 20. At slow_cold the first cut's summing path gives a held gain near 11, so the printed residual (−0.30 mV worst) was about half the real one. Fix: the bench holds phase B once more at zero input after the loop has settled and divides by the gain it measures.
