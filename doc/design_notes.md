@@ -58,4 +58,4 @@ Each note is a failure met while building the first cut, with its cause and the 
 
 **Residual read at the wrong gain.** The bench first divided the held phase difference by the nominal gain of 20. At slow_cold the first cut's summing path gives a held gain near 11, so the printed residual (−0.30 mV worst) was about half the real one. Fix: the bench holds phase B once more at zero input after the loop has settled and divides by the gain it measures.
 
-**Slow loop and integrator offsets at slow_cold.** With C_int of 1.35 pF the loop's time constant was 2.6 us at tt and about 4 us at slow_cold, where the first cut's summing path passes less of the DL, DR current to SO; the sample with −28 mV of raw offset took 20.5 us to settle. The residual is the integrators' offset difference referred through the output's triangle (OUT moves by that difference in each phase), and the OTAs' W=16 L=2 PMOS mirrors contributed as much as their input pairs. Fix: C_int 1.06 pF, input pairs W=16 L=4 and mirrors W=32 L=4.
+**Slow loop and integrator offsets at slow_cold.** With C_int of 1.35 pF the loop's time constant was 2.6 us at tt and about 4 us at slow_cold, where the first cut's summing path passes less of the DL, DR current to SO; the sample with −28 mV of raw offset took 20.5 us to settle. The residual is the integrators' offset difference referred through the output's triangle (OUT moves by that difference in each phase), and the OTAs' W=16 L=2 PMOS mirrors contributed as much as their input pairs. Fix: C_int 1.06 pF, input pairs W=16 L=4 and mirrors W=32 L=4. With 10 samples (`signoff sim`, orl bench) the residual is −0.09 to +0.07 mV at tt (σ 0.05 mV, half the earlier spread), −0.06 to +0.06 mV at fast_hot and −0.21 to +0.11 mV at slow_cold, and settling takes 6.5 to 11.5, 5.5 to 9.5 and 9.5 to 18.5 us.
