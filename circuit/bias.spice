@@ -7,7 +7,7 @@ XMNS PBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9
 XMPS PBS PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit as defined
 * NBT: cascoded replica of a gm_in tail unit at 5 uA, so the unit runs at the tail's V_DS
 XMPN NBT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
-XMNC1 NBT NBC TN1 VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NBC unit
+XMNC1 NBT NBG TN1 VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds TN1 at NBC
 XMNB1 TN1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ NBT unit
 * PBO: out_stage unit at 5 uA, copied from PBS so that out_stage's input device
 * follows M1's current (fold sources and gm_fb tails are PBS copies) in every
@@ -20,15 +20,15 @@ XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=4 nf=1 ad=18.56 as=18.56 pd=
 XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
 XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1 L=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 uA/sq: V_SG above the cascode's by the fold V_SD
-* NBC: replica of the tail cascode at its own density, over 5 R units that stand
-* for the bottom unit's V_DS (0.16 V at tt, 5 uA)
-XMPNC NBC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
-XMNC2 NBC NBC TN2 VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ NBC unit, body at VSS as in gm_in
-XRN1 TN2 RN1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+* NBC: level at which the gm_in tail regulators hold the bottom devices' drains.
+* A cascode replica over 4 R units: NBC at its source is 0.13 V at tt (V_DSAT +
+* 55 mV); its gate NBG biases the cascode of the NBT replica, so that unit runs at NBC.
+XMPNC NBG PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
+XMNC2 NBG NBG NBC VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMNC1, body at VSS
+XRN1 NBC RN1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN2 RN1 RN2 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN3 RN2 RN3 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
-XRN4 RN3 RN4 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
-XRN5 RN4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XRN4 RN3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 * PBT: a diode at four times the PBS unit's density, whose extra overdrive puts
 * the gm_fb tail's fold units at about V_DSAT + 50 mV. A resistor here moved the
 * wrong way over corners (high at slow_cold, low at fast_hot).

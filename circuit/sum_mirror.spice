@@ -3,8 +3,11 @@
 .subckt sum_mirror VDD VSS G GR SO EL ER OA OAB OB OBB
 
 * composite input device; M6 in its own p-well at A (no body effect in V_G), M5 in a p-well at B
-XM6 G G A A sky130_fd_pr__nfet_01v8 W=300 L=0.35 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64 $ 0.04 uA/sq, short L: lowest V_GS per fF
-XM5 A G B B sky130_fd_pr__nfet_01v8 W=34 L=1.05 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ A6/A5 = 26 at 6x the area: its V_T moves V_G - V_B
+* M6 in two halves (the models have no bin for W=1200); 0.01 uA/sq, so M5
+* takes more of V_G - V_B and V_X rises 50 mV at the same V_G
+XM6 G G A A sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ short L: lowest V_GS per fF
+XM6B G G A A sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ second half of M6
+XM5 A G B B sky130_fd_pr__nfet_01v8 W=34 L=1.05 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ 6x the first area: its V_T moves V_G - V_B
 
 * cascodes, own p-wells at their sources; gm_fb's currents enter the sources
 XM3 D3 A EL EL sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12 $ 0.14 uA/sq; W sets most of C_d
@@ -21,7 +24,8 @@ XM1 EL B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.2
 XM2 ER B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ matches M1
 
 * replica composite GR to SO, wells as M6, M5
-XM6R GR GR AR AR sky130_fd_pr__nfet_01v8 W=300 L=0.35 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64 $ as M6, GR rests at V_G
+XM6R GR GR AR AR sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ as M6, GR rests at V_G
+XM6RB GR GR AR AR sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ second half of M6R
 XM5R AR GR SO SO sky130_fd_pr__nfet_01v8 W=34 L=1.05 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ as M5
 
 * G and GR hold still while the top switches trade channel charge; the

@@ -34,7 +34,8 @@ Xgmfb vdd yp yn dyp dyn pbs pbt gm_fb
 BNT2 nt2 0 V=v(xgmin.t2)
 BNS2 ns2 0 V=v(xgmin.s2)
 XQNB nt2 nbt 0 0 sky130_fd_pr__nfet_01v8 W=240 L=4 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
-XQNC ns2 nbc nt2 0 sky130_fd_pr__nfet_01v8 W=60 L=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+BNG2 ng2 0 V=v(xgmin.gc2)
+XQNC ns2 ng2 nt2 0 sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 BPT1 pt1 0 V=v(xgmfb.t1)
 BPS1 ps1 0 V=v(xgmfb.s1)
 XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=4 nf=8 ad=20.88 as=26.1 pd=146.32 ps=182.9
