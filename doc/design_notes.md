@@ -106,3 +106,39 @@ Figures in this section are from the schematic, in plain ngspice runs of scratch
 **Residual read at the wrong gain.** The bench first divided the held phase difference by the nominal gain of 20. At slow_cold the first cut's summing path gives a held gain near 11, so the printed residual (−0.30 mV worst) was about half the real one. Fix: the bench holds phase B once more at zero input after the loop has settled and divides by the gain it measures.
 
 **Slow loop and integrator offsets at slow_cold.** With C_int of 1.35 pF the loop's time constant was 2.6 us at tt and about 4 us at slow_cold, where the first cut's summing path passes less of the DL, DR current to SO; the sample with −28 mV of raw offset took 20.5 us to settle. The residual is the integrators' offset difference referred through the output's triangle (OUT moves by that difference in each phase), and the OTAs' W=16 L=2 PMOS mirrors contributed as much as their input pairs. Fix: C_int 1.06 pF, input pairs W=16 L=4 and mirrors W=32 L=4.
+
+## Common-mode rejection, chopped offset and middle-code gain (gm_in tails, bias NBC, sum_mirror composite, out_stage)
+
+Figures in this section are from the schematic at tt and fast_hot. Scratch runs are plain ngspice runs of copies of the whole-circuit benches with nominal devices; sign-off figures are from `signoff sim signoff/thasense.toml function offset cmrr --corner tt,fast_hot --samples 10`, every run with PH verified.
+
+**The CMRR row measured a gain change.** The cmrr bench applies 20 mV and moves the common mode from 1.0 to 1.3 V. At tt the output moved by −63.6 uV (input-referred) at 20 mV, −127 uV at 40 mV and −1.4 uV at zero input, so the miss was the chopped gain falling by 0.32% over the common-mode range, not an offset. Blocks were replaced by ideal stand-ins one at a time (tt, 20 mV):
+
+| stand-in | shift (uV) |
+|---|---|
+| none | −63.6 |
+| ideal input switches (500 Ω, no charge) | −62.6 |
+| gm_in's 55 fF well estimates at S1, S2 removed | −53.6 |
+| ideal 30 uA tails in gm_in | −4.8 |
+
+Held in phase A, the same circuit lost 0.13% of gain over the range, the change of gm_in's Gm in the transconductors bench. The rest came only with chopping. Cause: at 1.0 V common mode the tail cascode has about 0.2 V across it. There its output conductance (110 nS against 45 nS at 1.3 V) and its channel capacitance seen at S (105 fF against 54 fF at 1 MHz) depend on the source level, and both sit across R1/2. Letting NBC follow the common mode moves the problem to the bottom device, and a lower bottom drain makes the cascode worse.
+
+Fix: each tail cascode is regulated. A PMOS pair at the tail's low level (20 uA, mirror load, 1 pF on the cascode gate for a unity gain near 35 MHz) holds the bottom drain at NBC, which bias now gives as the source of a cascode replica over four R units (0.13 V at tt); the replica's gate biases the NBT replica so that unit also runs at NBC. The cascode is W=30 L=0.5, a quarter of the old gate area, because at 1 MHz the regulator no longer fixes its channel capacitance: W=60 L=1 left 57 to 39 fF between 0.35 and 0.65 V, W=30 L=0.5 leaves 29 to 22 fF. Without the 1 pF the short cascode made the regulator ring (T1 swung 180 mV peak to peak). The tails' DC conductance change over the range fell from 65 nS to about 1.5 nS. Scratch, nominal devices: shift −15.6 uV at tt (85.7 dB) and −14.7 uV at fast_hot (86.2 dB, −49.1 uV before).
+
+**Loss at X.** With M6 and M6R at four times the width (two W=600 L=0.35 halves each, 0.01 uA per square), M5 takes more of V_G − V_B: V_DS5 rises from 115 to 169 mV, V_X from 0.180 to 0.231 V, and xfer_fb from 0.963 to 0.976 (sum_mirror bench, tt), while V_G stays at 1.291 V (1.297 V before). The brief's alternative, M5 at W=17 L=2.1, gave 0.978 but raised V_G by 69 mV and cut the PMOS cascode margin from 147 to 81 mV at tt; twice the M6 width gave 0.971. M3 at L=0.25 lowered V_X (0.162 V, the short-channel threshold rises), so it was not kept. The wider M6 moved the charge per output-chopper transition from +0.04 to −0.16 fC (row limit ±0.3 fC), about −11 uV of offset.
+
+**Out_stage against B, tried and not kept.** A first stage with a third copy of M1's kind at B (MA at SO, MB at B, both at W=90 L=2 and cascoded to V_X, into a cascoded 1:1 PMOS mirror) set V_SO − V_B to 0.002 mV in the out_stage bench and took the bias lines out of it. The whole circuit then sat at V_SO − V_B = −36 mV: the transimpedance at SO gained phase above 3 MHz (a right-half-plane pole). The 1:1 mirror gives the inner Miller loop seven times the old transconductance (0.9 mS into 0.5 pF, unity near 290 MHz), while the mirror's gate node, 2 × 224 um² of PMOS for a 0.5% match, has its pole near 27 MHz. A mirror small enough for that pole matches to 1 to 2%, which is the V_SO − V_B error it was meant to remove, and an inner Miller capacitor large enough (about 15 pF) does not fit. The old 7:1 mirror is kept.
+
+**Results.** `signoff sim`, 10 samples, PH verified in every run:
+
+| row (limit) | tt, before | tt, now | fast_hot, before | fast_hot, now |
+|---|---|---|---|---|
+| cmrr (≥ 80 dB) | 72.5 to 73.8 dB | 85.1 to 86.4 dB | 75.2 to 75.9 dB | 85.9 to 87.1 dB |
+| function_typical (±2%), nominal | +3.03% | +1.35% | +2.6% | +1.26% |
+| gain error, samples (not a row) | +2.2 to +4.3% | +0.83 to +2.10% | | +0.80 to +1.95% |
+| offset (±50 uV) | −92.7 to −11.5 uV (σ 29) | −62.8 to +18.6 uV (σ 26.5), 1 of 10 outside | −90.8 to −23.7 uV (σ 23) | −71.6 to −7.1 uV (σ 21), 3 of 10 outside |
+| power at tt (≤ 1.0 mW) | 0.74 mW | 0.83 mW | | 0.95 mW |
+| phase margin, loop gain | | 88.7°, 88.8 dB | | 88.3°, 90.3 dB |
+
+The offset row is still missed. Its systematic part moved from about −50 uV to −21 uV at tt and −37 uV at fast_hot, and its spread is nearly unchanged, because the random part of V_SO − V_B (about 1.1 mV rms, through the bias lines that set out_stage's input current against M1's) is untouched now that the reference leg is not kept. At tt with nominal devices V_SO − V_B is −0.04 mV and the offset −28.5 uV, so the remaining systematic part is the intercept: the charge per transition (−0.16 fC at tt, −11 uV, from the wider M6) and about −15 uV that appears with the real offset-reduction loop in place of an ideal null.
+
+Rows outside the three targets, same runs: CMRR-related gm_in_common_mode is +0.023% at tt (+0.13% before). The charge per output-chopper transition is −0.16 fC at tt and −0.47 fC at fast_hot, where it was −0.31 fC before the M6 change and so already outside ±0.3 fC; M6 at twice the width gives −0.40 fC, and 2 pF instead of 1 pF on G and GR −0.51 fC, so this row stays open at fast_hot. x_ratio_tracking at fast_hot is −2.84% (−2.95% before). At slow_cold nothing was run: the regulators need V_SG of the PMOS pair plus NBC (about 1.3 V) under 1.62 V, which leaves their tail source about 0.3 V, and V_G is unchanged by the M6 change.
