@@ -21,6 +21,8 @@ XR7 RB2 RB1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XR8 RB1 S2 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 RT1 T1 VSS 1meg
 RT2 T2 VSS 1meg
+RG1 GC1 VSS 1meg
+RG2 GC2 VSS 1meg
 .ends gm_in
 
 .subckt gm_fb VDD YP YN DYP DYN PBS PBT
