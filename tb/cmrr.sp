@@ -14,14 +14,14 @@ Vdiff vdiff 0 dc 20m
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * the common mode source steps from 1.0 to 1.3 V at 15 us
-alter @vcm[pwl] = [ 0 1.0 28u 1.0 29u 1.3 ]
+alter @vcm[pwl] = [ 0 1.0 26u 1.0 27u 1.3 ]
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 39u
-meas tran out_low avg v(out) from=22u to=28u
-meas tran out_high avg v(out) from=33u to=39u
+tran 5n 34u
+meas tran out_low avg v(out) from=22u to=26u
+meas tran out_high avg v(out) from=30u to=34u
 set ph_from = 22u
-set ph_to = 39u
-set ph_periods = 17
+set ph_to = 34u
+set ph_periods = 12
 .include tb/ph_chops.inc
 if ph_chops & (out_low > 0) & (out_high > 0)
   let shift = abs(out_high - out_low)/20

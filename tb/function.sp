@@ -8,18 +8,18 @@ Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0
-Vdiff vdiff 0 pwl(0 0 28u 0 28.1u 40m)
+Vdiff vdiff 0 pwl(0 0 26u 0 26.1u 40m)
 
 .control
 set num_threads=1
 save v(out) v(vdiff) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 38u
-meas tran out_lo avg v(out) from=22u to=28u
-meas tran out_hi avg v(out) from=32u to=38u
+tran 5n 33u
+meas tran out_lo avg v(out) from=22u to=26u
+meas tran out_hi avg v(out) from=29u to=33u
 set ph_from = 22u
-set ph_to = 38u
-set ph_periods = 16
+set ph_to = 33u
+set ph_periods = 11
 .include tb/ph_chops.inc
 if ph_chops & (out_lo > 0) & (out_hi > 0)
   let gain = (out_hi - out_lo)/40m

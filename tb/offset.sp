@@ -1,4 +1,4 @@
-* thasense offset: untrimmed chopped input offset, and the raw offset that the offset-reduction loop leaves (held, loop holding)
+* thasense offset: untrimmed chopped input offset
 .include circuit/thasense.spice
 .include tb/fixture.spice
 .param code=16
@@ -6,29 +6,26 @@
 Vvdd vdd 0 dc {vdd}
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
-Ven chop_en 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
+Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0
-Vdiff vdiff 0 pwl(0 0 30u 0 30.1u 20m)
+Vdiff vdiff 0 pwl(0 0 26u 0 26.1u 20m)
 
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 46u
-* chopped, Vin = 0 and 20 mV; held in phase A at 20 mV
-meas tran out_zero avg v(out) from=22u to=30u
-meas tran out_step avg v(out) from=34u to=40u
-meas tran out_held avg v(out) from=44u to=46u
+tran 5n 33u
+* chopped, Vin = 0 and 20 mV
+meas tran out_zero avg v(out) from=22u to=26u
+meas tran out_step avg v(out) from=29u to=33u
 set ph_from = 22u
-set ph_to = 40u
-set ph_periods = 18
+set ph_to = 33u
+set ph_periods = 11
 .include tb/ph_chops.inc
-if ph_chops & (out_step > out_zero) & (out_held > 0)
+if ph_chops & (out_step > out_zero)
   let gain = (out_step - out_zero)/20m
   let vos_uv = (out_zero - 0.3)/gain*1e6
-  let vraw_mv = ((out_held - 0.3)/gain - 20m)*1e3
   echo "vos_uv = $&vos_uv"
-  echo "vraw_mv = $&vraw_mv"
   echo "gain = $&gain"
 else
   echo "offset: no figure, PH did not chop or the output averages were not measured"

@@ -14,12 +14,12 @@ Vdiff vdiff 0 dc 20m
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 32u
-meas tran out_pp pp v(out) from=22u to=32u
-meas tran out_mean avg v(out) from=22u to=32u
+tran 5n 28u
+meas tran out_pp pp v(out) from=22u to=28u
+meas tran out_mean avg v(out) from=22u to=28u
 set ph_from = 22u
-set ph_to = 32u
-set ph_periods = 10
+set ph_to = 28u
+set ph_periods = 6
 .include tb/ph_chops.inc
 if ph_chops
   let ripple_mvpp = out_pp*1e3

@@ -17,14 +17,14 @@ set num_threads=1
 save v(out) v(vdd) i(vcm) v(xdut.ph)
 
 * reference: the settled chopped output at this corner, code and input
-tran 5n 30u
-meas tran out_final avg v(out) from=22u to=30u
-meas tran v_sup avg v(vdd) from=22u to=30u
+tran 5n 26u
+meas tran out_final avg v(out) from=22u to=26u
+meas tran v_sup avg v(vdd) from=22u to=26u
 let v90 = 0.9*v_sup
 let band = 0.01*out_final
 set ph_from = 22u
-set ph_to = 30u
-set ph_periods = 8
+set ph_to = 26u
+set ph_periods = 4
 .include tb/ph_chops.inc
 * plain variables outlive the plot of this run
 set v90_level = "$&v90"

@@ -188,6 +188,6 @@ def test_other_error_in_check_is_refused():
 
 def test_check_commands_cover_the_measuring_span():
     commands = trim.ph_check_commands(str(pathlib.Path(__file__).resolve().parents[1]))
-    assert commands[:3] == ["set ph_from = 22u", "set ph_to = 38u", "set ph_periods = 16"]
+    assert commands[:3] == ["set ph_from = 22u", "set ph_to = 33u", "set ph_periods = 11"]
     assert any(c.startswith("meas tran ph_mean") for c in commands)
     assert not any(c.startswith("*") for c in commands)

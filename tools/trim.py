@@ -28,10 +28,10 @@ TRIM_VCM = 1.15
 # input step and averaging windows of one gain measurement (whole chop periods)
 VIN_LOW = 0.0
 VIN_HIGH = 0.040
-STEP_AT_US = 28
-LOW_WINDOW_US = (22, 28)
-HIGH_WINDOW_US = (32, 38)
-STOP_US = 38
+STEP_AT_US = 26
+LOW_WINDOW_US = (22, 26)
+HIGH_WINDOW_US = (29, 33)
+STOP_US = 33
 
 PH_CHECK = "tb/ph_chops.inc"
 PH_WINDOW_US = (LOW_WINDOW_US[0], HIGH_WINDOW_US[1])
