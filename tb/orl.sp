@@ -3,33 +3,66 @@
 .include tb/fixture.spice
 .param code=16
 
-* reset at zero input, PH held in phase A and then in phase B; chopped at 20 mV from the
+* reset, PH held: an input servo holds OUT at 0.7 V, found by an operating point in phase B
+* and then, at the start of the transient, in phase A; the raw offset is half the difference
+* of the two inputs, at any raw offset the input stage takes. Chopped at 20 mV from the
 * release at 6 us to 28 us; then, with the integrators holding, held in phase A and in
-* phase B at 20 mV, and in phase B at zero input for the gain
+* phase B at 20 mV, and in phase B at zero input for the gain.
+.param phb=1
+.param ks=1e5
+
+* bench-only current out of DL (0 by default): a raw offset of iraw/Gm for the range rows
+.param iraw=0
+Iraw xdut.dl 0 dc {iraw}
 Vvdd vdd 0 dc {vdd}
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 6u 0 6.01u {vdd})
 Ven chop_en 0 pwl(0 {vdd} 28u {vdd} 28.01u 0)
-Vhold hold_ph 0 pwl(0 0 3u 0 3.01u {vdd} 5.8u {vdd} 5.81u 0 33u 0 33.01u {vdd})
-Vdiff vdiff 0 pwl(0 0 5.9u 0 5.91u 20m 37u 20m 37.01u 0)
+Vhold hold_ph 0 pwl(0 {phb*vdd} 33u {phb*vdd} 33.01u {vdd})
+
+* servo: integrates 0.7 V - OUT while its gate is high; the operating point solves it
+Vga ga 0 pwl(0 {1-phb} 5.8u {1-phb} 5.81u 0)
+Vgb gb 0 dc {phb}
+Vstep vstep 0 pwl(0 0 5.9u 0 5.91u 20m 37u 20m 37.01u 0)
+Bsa 0 sva i = 1n*{ks}*(0.7 - v(out))*v(ga)
+Csa sva 0 1n
+Rsa sva 0 1e12
+Bsb 0 svb i = 1n*{ks}*(0.7 - v(out))*v(gb)
+Csb svb 0 1n
+Rsb svb 0 1e12
+Bdiff vdiff 0 v = v(ga)*v(sva) + v(gb)*v(svb) + v(vstep)
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2)
+let sent = -1e30
+
+* phase B servo, in reset
+op
+let vin_b = v(svb)
+let out_sb = v(out)
+alterparam phb=0
+reset
+
+save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2) v(sva)
 tran 2n 41u
 
-let sent = -1e30
 let vdd_set = v(vdd)[0]
 let vd = v(xdut.xorl.v1) - v(xdut.xorl.v2)
+let vin_b = op1.vin_b
+let out_sb = op1.out_sb
 
-* output levels: loop cleared in phase A and B, then held in phase A and B after settling
-let out_ra = sent
-let out_rb = sent
+* phase A servo, held from the operating point until 5.8 us
+let vin_a = sent
+let out_sa = sent
+let out_sa_pp = sent
+meas tran vin_a avg v(sva) from=5u to=5.8u
+meas tran out_sa avg v(out) from=5u to=5.8u
+meas tran out_sa_pp pp v(out) from=5u to=5.8u
+
+* output levels held in phase A and B after settling
 let out_a = sent
 let out_b = sent
 let out_b0 = sent
-meas tran out_ra avg v(out) from=2u to=3u
-meas tran out_rb avg v(out) from=5u to=5.8u
 meas tran out_a avg v(out) from=32u to=33u
 meas tran out_b avg v(out) from=36u to=37u
 meas tran out_b0 avg v(out) from=40u to=41u
@@ -60,7 +93,7 @@ meas tran vd_reset avg vd from=5u to=5.8u
 meas tran vd_final avg vd from=32u to=33u
 
 let ok = 1
-foreach m out_ra out_rb out_a out_b out_b0 ph_avg run_chop run_hold vd_reset vd_final
+foreach m vin_a out_sa out_sa_pp out_a out_b out_b0 ph_avg run_chop run_hold vd_reset vd_final
   if $m = sent
     echo "orl: measure $m failed"
     let ok = 0
@@ -91,23 +124,15 @@ if ok = 1
   echo "orl_resid_mv = $&resid_mv"
   echo "orl_gain = $&gain"
 
-  * raw offset before the loop acts, from the held levels in reset. At zero input one phase
-  * stays in the output's linear range for raw offsets up to 45 mV; a level outside it is
-  * replaced by the final phase-B level at zero input and the residual.
-  let lin_a = (out_ra gt 0.15) & (out_ra lt vdd_set - 0.4)
-  let lin_b = (out_rb gt 0.15) & (out_rb lt vdd_set - 0.4)
+  * raw offset before the loop acts: the servo found the input that puts OUT at 0.7 V in
+  * each held phase, so the raw offset (phase A sense) is half their difference. A servo
+  * that left OUT more than 1 mV away gives no figure.
   let raw_mv = sent
-  if lin_a & lin_b
-    let raw_mv = (out_ra - out_rb)/(2*gain)*1e3
-  end
-  if lin_a & (lin_b = 0)
-    let raw_mv = (out_ra - out_b0)/gain*1e3 - resid_mv
-  end
-  if lin_b & (lin_a = 0)
-    let raw_mv = (out_b0 - out_rb)/gain*1e3 + resid_mv
+  if (abs(out_sa - 0.7) < 1m) & (abs(out_sb - 0.7) < 1m) & (out_sa_pp < 1m)
+    let raw_mv = (vin_b - vin_a)/2*1e3
   end
   if raw_mv = sent
-    echo "orl: both reset levels outside the linear range"
+    echo "orl: input servo did not hold OUT in reset ($&out_sa and $&out_sb V)"
     let ok = 0
   else
     let corr_mv = raw_mv - resid_mv

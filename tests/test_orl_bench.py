@@ -12,7 +12,7 @@ START, HOLD, RELEASE = 7.5e-6, 29.5e-6, 6e-6
 
 
 def run_bench(tmp_path, **params):
-    values = dict(resid=0.2e-3, raw=10e-3, unchopped=0.1e-3, gain=20.0, tau=3e-6, chop_ok=1, run_ok=1)
+    values = dict(resid=0.2e-3, raw=10e-3, unchopped=0.1e-3, gain=20.0, tau=3e-6, chop_ok=1, run_ok=1, reset_max=1.75)
     values.update(params)
     deck = (ROOT / "tb" / "orl.sp").read_text()
     deck = deck.replace(".include circuit/thasense.spice", f".include {ROOT / 'tests/cases/orl_fake_dut.spice'}")
@@ -48,11 +48,14 @@ def expected_settle_us(resid, raw, tau):
     return None if settled is None else (settled - RELEASE) * 1e6
 
 
-# raw offsets of 45 mV, and 30 mV at a gain of 11, clip the reset level of one phase
+# raw offsets of 45 mV and more, and 30 mV at a gain of 11, clip the reset level of one
+# phase at zero input; up to 100 mV is the loop's range
 @pytest.mark.parametrize("resid, raw, gain, tau", [(0.2e-3, 10e-3, 20.0, 3e-6), (-0.2e-3, -10e-3, 20.0, 3e-6),
                                                    (0.3e-3, -20e-3, 20.0, 1.5e-6), (-0.1e-3, 45e-3, 20.0, 2e-6),
                                                    (0.1e-3, -45e-3, 20.0, 2.5e-6), (0.25e-3, 15e-3, 11.0, 3e-6),
-                                                   (-0.25e-3, 30e-3, 11.0, 3e-6)])
+                                                   (-0.25e-3, 30e-3, 11.0, 3e-6), (-0.2e-3, 80e-3, 20.0, 2.5e-6),
+                                                   (0.2e-3, -100e-3, 20.0, 3e-6), (0.1e-3, 100e-3, 11.0, 3e-6),
+                                                   (-0.1e-3, -70e-3, 11.0, 2e-6)])
 def test_known_residual_and_settling(tmp_path, resid, raw, gain, tau):
     figures = run_bench(tmp_path, resid=resid, raw=raw, gain=gain, tau=tau)
     assert float(figures["orl_resid_mv"]) == pytest.approx(resid * 1e3, rel=0.01)
@@ -80,3 +83,11 @@ def test_stalled_chopper_run_or_gain_gives_no_figure(tmp_path, fault):
     figures = run_bench(tmp_path, **fault)
     assert figures.get("orl_resid_mv") == "failed"
     assert figures.get("orl_settle_us") == "failed"
+
+
+@pytest.mark.parametrize("reset_max", [0.65, 0.5])
+def test_servo_that_cannot_reach_its_level_gives_no_raw_offset_or_settling(tmp_path, reset_max):
+    figures = run_bench(tmp_path, raw=60e-3, reset_max=reset_max)
+    assert float(figures["orl_resid_mv"]) == pytest.approx(0.2, rel=0.01)
+    assert "orl_raw_mv" not in figures
+    assert figures["orl_settle_us"] == "failed"

@@ -1,5 +1,6 @@
 * stand-in for thasense in the orl bench's own test: sources with a known residual, correction and settling
-* parameters: resid (V), raw (V), unchopped (V), gain, tau (s), chop_ok (0 or 1), run_ok (0 or 1)
+* parameters: resid (V), raw (V), unchopped (V), gain, tau (s), chop_ok (0 or 1), run_ok (0 or 1),
+* reset_max (V, the highest output in reset)
 .subckt orl_fake VDD VSS
 * integrator difference: exponential from 0 while RUN is high, frozen after
 Bv1 v1 VSS v = 0.9 + 0.5*vd_of_t(min(time, 29.5u))
@@ -12,7 +13,7 @@ Brun run VSS v = (time > 7.5u && time < 29.5u) ? run_ok*v(VDD) : v(VDD)*(1 - run
 Bph ph VSS v = (time > 7.5u && time < 29.5u && chop_ok > 0.5) ? v(CLK) : v(HOLD_PH)
 * held outputs: loop cleared before 6 us, held in phase A or phase B after 29.5 us, clipped as the output stage
 Bb hb VSS v = v(HOLD_PH) > 0.5*v(VDD) ? -1 : 1
-Bout outs VSS v = max(0.08, min(1.75, v(VREF) + gain*(v(INP) - v(INN) + unchopped + (time < 6u ? raw*v(hb) : (time < 29.5u ? 0 : resid*v(hb))))))
+Bout outs VSS v = max(0.08, min(time < 6u ? reset_max : 1.75, v(VREF) + gain*(v(INP) - v(INN) + unchopped + (time < 6u ? raw*v(hb) : (time < 29.5u ? 0 : resid*v(hb))))))
 Rout outs OUT 1
 xorl VDD VSS orl_fake
 .ends thasense

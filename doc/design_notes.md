@@ -106,3 +106,23 @@ Figures in this section are from the schematic, in plain ngspice runs of scratch
 **Residual read at the wrong gain.** The bench first divided the held phase difference by the nominal gain of 20. At slow_cold the first cut's summing path gives a held gain near 11, so the printed residual (−0.30 mV worst) was about half the real one. Fix: the bench holds phase B once more at zero input after the loop has settled and divides by the gain it measures.
 
 **Slow loop and integrator offsets at slow_cold.** With C_int of 1.35 pF the loop's time constant was 2.6 us at tt and about 4 us at slow_cold, where the first cut's summing path passes less of the DL, DR current to SO; the sample with −28 mV of raw offset took 20.5 us to settle. The residual is the integrators' offset difference referred through the output's triangle (OUT moves by that difference in each phase), and the OTAs' W=16 L=2 PMOS mirrors contributed as much as their input pairs. Fix: C_int 1.06 pF, input pairs W=16 L=4 and mirrors W=32 L=4. With 10 samples (`signoff sim`, orl bench) the residual is −0.09 to +0.07 mV at tt (σ 0.05 mV, half the earlier spread), −0.06 to +0.06 mV at fast_hot and −0.21 to +0.11 mV at slow_cold, and settling takes 6.5 to 11.5, 5.5 to 9.5 and 9.5 to 18.5 us.
+
+## Offset-reduction loop: common mode, stopped clock and wide offsets (orl)
+
+These notes answer findings 3, 4 and 8 of the design review of revision 2's first cut. Figures are from the schematic on nominal devices, `signoff sim` of the orl_stop, orl_cm and orl_noreset benches unless a note says otherwise.
+
+**Integrator common mode without control.** The two integrators set only their own charge, so (V1 + V2)/2 followed OUT through C_s, drifted with junction leakage while RUN was low and, after a power-up with no reset, stayed where the ramp left it (155 mV above VCM at tt). Gm5's common-mode current into DL and DR moved with it. Fix: common-mode feedback that holds the Gm5 pair's total current, not a voltage. Four R5 units from each Gm5 source to a midpoint SC give SC = R5·(I5A + I5B)/2 whatever the split (the differential degeneration becomes R5 ∥ 4R5, Gm5 rises from 5.7 to 6.9 uS at tt and the range at ±0.6 V from 3.4 to 4.0 uA). A PMOS pair compares SC with the replica's source node SR at 100 nA, and equal currents of (I_C2 − I_C1)/18, at most about 5.5 nA, go into both virtual grounds, so the integrator difference, and with it the correction, does not see the loop. With 2 nA into, or out of, each virtual ground (a thousand times the junction leakage) the common mode sits at −57 to +34 mV from VCM chopped and −66 to +42 mV held over tt, slow_cold and fast_hot, and the residual stays below 7 uV. The output devices' mismatch leaves a differential current of about 2.6% of their 2.8 nA idle current, about 20 uV of residual per sigma by estimate.
+
+**CMFB mirror ratio from two device lengths.** The first CMFB took its 1/10 from W=4 L=4 diodes and W=4 L=40 outputs. In weak inversion the two lengths do not scale, and at balance the sinks drew 3.9 nA against 2.9 nA from the sources; the common mode ran off until the pair's imbalance made up the 1 nA. Fix: one unit (W=2 L=20), six in parallel for each diode and three in series for each output. The sink and source idle currents now agree within 3 to 10% over corners, a few mV of common mode.
+
+**Timer sources on the orl's PMOS line.** The clock-loss timers first hung on PR, the line that feeds the VCM replica. When a timer's drain rose to VDD the change of its channel charge moved VCM by 4 mV for about 1 us. Fix: a line of their own (PT, 1.25 uA from four NBR units in series).
+
+**Stopped clock with CHOP_EN high.** RUN stays high when CLK stops, so S stayed on one integrator and turned C_s into a proportional path from OUT into DR or DL (gain −23% at tt, in the review). Fix: each phase's drive clears a 128 fF timing capacitor that about 80 nA charges in the other phase; when PH has not moved for 1.5 to 1.8 us one capacitor crosses its inverter's threshold and RUNE = RUN·TAB·TBB falls, which puts S on VCM and holds both integrators. The first PH edge after the clock returns clears the capacitor within 5 ns. The gain with the clock stopped low or high agrees with the held gain in the same phase within 0.024% at all three corners. The hold comes 1.5 to 1.8 us after the last edge: a large OUT step in that window still reaches one integrator.
+
+**Raw offset beyond 46 mV.** The bench took the raw offset from OUT held in reset at zero input, which clips in both phases above about 46 mV of raw offset (slow_cold, sample 8 of the review). Fix: in reset a bench servo on the input holds OUT at 0.7 V, solved by an operating point in phase B and at the start of the transient in phase A; the raw offset is half the difference of the two inputs, whatever the gain or the unchopped offset. The servo's own transient first rang for 4 us at slow_cold with its crossover near the amplifier's bandwidth; solving it in the operating point removes the transient. A bench current of ±3.7 uA out of DL (about 100 mV) checks the loop and the bench at the range's end.
+
+**Held levels read before they settled.** The first stopped-clock bench read each level 2.5 us after an input step. At about 300 kHz closed-loop bandwidth that leaves 1% of the step, and the held phase-B level also followed a phase change, so the held gain read 0.55% apart at tt. Fix: every level 5.5 us after a step, or 3 us after a small disturbance.
+
+**CMFB start-up after a supply ramp.** With no reset the common mode stayed at +155 mV for 30 us after the ramp before it moved: the mirror gates (about 3 pF) charged from the pair's 25 nA. Doubling the pair current with six-unit diodes brought the common mode within 20 mV of VCM 54 us after the ramp at tt (64 us before). A reset, as the start-up sequence has, holds the integrators at VCM meanwhile.
+
+**Noise.** Each output device of the CMFB adds shot noise of its 2.8 nA, about 16 nV/√Hz at the input within the orl's bandwidth. Like the Gm5 and OTA noise it enters at DL and DR, ahead of the output chopper, so it lands at the chopping frequency rather than in the baseband.
