@@ -142,3 +142,23 @@ Fix: each tail cascode is regulated. A PMOS pair at the tail's low level (20 uA,
 The offset row is still missed. Its systematic part moved from about −50 uV to −21 uV at tt and −37 uV at fast_hot, and its spread is nearly unchanged, because the random part of V_SO − V_B (about 1.1 mV rms, through the bias lines that set out_stage's input current against M1's) is untouched now that the reference leg is not kept. At tt with nominal devices V_SO − V_B is −0.04 mV and the offset −28.5 uV, so the remaining systematic part is the intercept: the charge per transition (−0.16 fC at tt, −11 uV, from the wider M6) and about −15 uV that appears with the real offset-reduction loop in place of an ideal null.
 
 Rows outside the three targets, same runs: CMRR-related gm_in_common_mode is +0.023% at tt (+0.13% before). The charge per output-chopper transition is −0.16 fC at tt and −0.47 fC at fast_hot, where it was −0.31 fC before the M6 change and so already outside ±0.3 fC; M6 at twice the width gives −0.40 fC, and 2 pF instead of 1 pF on G and GR −0.51 fC, so this row stays open at fast_hot. x_ratio_tracking at fast_hot is −2.84% (−2.95% before). At slow_cold nothing was run: the regulators need V_SG of the PMOS pair plus NBC (about 1.3 V) under 1.62 V, which leaves their tail source about 0.3 V, and V_G is unchanged by the M6 change.
+
+## Offset-reduction loop: common mode, stopped clock and wide offsets (orl)
+
+These notes answer findings 3, 4 and 8 of the design review of revision 2's first cut. Figures are from the schematic on nominal devices, `signoff sim` of the orl_stop, orl_cm and orl_noreset benches unless a note says otherwise.
+
+**Integrator common mode without control.** The two integrators set only their own charge, so (V1 + V2)/2 followed OUT through C_s, drifted with junction leakage while RUN was low and, after a power-up with no reset, stayed where the ramp left it (155 mV above VCM at tt). Gm5's common-mode current into DL and DR moved with it. Fix: common-mode feedback that holds the Gm5 pair's total current, not a voltage. Four R5 units from each Gm5 source to a midpoint SC give SC = R5·(I5A + I5B)/2 whatever the split (the differential degeneration becomes R5 ∥ 4R5, Gm5 rises from 5.7 to 6.9 uS at tt and the range at ±0.6 V from 3.4 to 4.0 uA). A PMOS pair compares SC with the replica's source node SR at 100 nA, and equal currents of (I_C2 − I_C1)/18, at most about 5.5 nA, go into both virtual grounds, so the integrator difference, and with it the correction, does not see the loop. With 2 nA into, or out of, each virtual ground (a thousand times the junction leakage) the common mode sits at −57 to +34 mV from VCM chopped and −66 to +42 mV held over tt, slow_cold and fast_hot, and the residual stays below 7 uV. The output devices' mismatch leaves a differential current of about 2.6% of their 2.8 nA idle current, about 20 uV of residual per sigma by estimate.
+
+**CMFB mirror ratio from two device lengths.** The first CMFB took its 1/10 from W=4 L=4 diodes and W=4 L=40 outputs. In weak inversion the two lengths do not scale, and at balance the sinks drew 3.9 nA against 2.9 nA from the sources; the common mode ran off until the pair's imbalance made up the 1 nA. Fix: one unit (W=2 L=20), six in parallel for each diode and three in series for each output. The sink and source idle currents now agree within 3 to 10% over corners, a few mV of common mode.
+
+**Timer sources on the orl's PMOS line.** The clock-loss timers first hung on PR, the line that feeds the VCM replica. When a timer's drain rose to VDD the change of its channel charge moved VCM by 4 mV for about 1 us. Fix: a line of their own (PT, 1.25 uA from four NBR units in series).
+
+**Stopped clock with CHOP_EN high.** RUN stays high when CLK stops, so S stayed on one integrator and turned C_s into a proportional path from OUT into DR or DL (gain −23% at tt, in the review). Fix: each phase's drive clears a 128 fF timing capacitor that about 80 nA charges in the other phase; when PH has not moved for 1.5 to 1.8 us one capacitor crosses its inverter's threshold and RUNE = RUN·TAB·TBB falls, which puts S on VCM and holds both integrators. The first PH edge after the clock returns clears the capacitor within 5 ns. The gain with the clock stopped low or high agrees with the held gain in the same phase within 0.024% at all three corners. The hold comes 1.5 to 1.8 us after the last edge: a large OUT step in that window still reaches one integrator.
+
+**Raw offset beyond 46 mV.** The bench took the raw offset from OUT held in reset at zero input, which clips in both phases above about 46 mV of raw offset (slow_cold, sample 8 of the review). Fix: in reset a bench servo on the input holds OUT at 0.7 V, solved by an operating point in phase B and at the start of the transient in phase A; the raw offset is half the difference of the two inputs, whatever the gain or the unchopped offset. The servo's own transient first rang for 4 us at slow_cold with its crossover near the amplifier's bandwidth; solving it in the operating point removes the transient. A bench current of ±3.7 uA out of DL (about 100 mV) checks the loop and the bench at the range's end.
+
+**Held levels read before they settled.** The first stopped-clock bench read each level 2.5 us after an input step. At about 300 kHz closed-loop bandwidth that leaves 1% of the step, and the held phase-B level also followed a phase change, so the held gain read 0.55% apart at tt. Fix: every level 5.5 us after a step, or 3 us after a small disturbance.
+
+**CMFB start-up after a supply ramp.** With no reset the common mode stayed at +155 mV for 30 us after the ramp before it moved: the mirror gates (about 3 pF) charged from the pair's 25 nA. Doubling the pair current with six-unit diodes brought the common mode within 20 mV of VCM 54 us after the ramp at tt (64 us before). A reset, as the start-up sequence has, holds the integrators at VCM meanwhile.
+
+**Noise.** Each output device of the CMFB adds shot noise of its 2.8 nA, about 16 nV/√Hz at the input within the orl's bandwidth. Like the Gm5 and OTA noise it enters at DL and DR, ahead of the output chopper, so it lands at the chopping frequency rather than in the baseband.
