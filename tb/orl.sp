@@ -44,7 +44,7 @@ alterparam phb=0
 reset
 
 save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2) v(sva)
-tran 2n 41u
+tran 5n 41u
 
 let vdd_set = v(vdd)[0]
 let vd = v(xdut.xorl.v1) - v(xdut.xorl.v2)

@@ -162,3 +162,7 @@ These notes answer findings 3, 4 and 8 of the design review of revision 2's firs
 **CMFB start-up after a supply ramp.** With no reset the common mode stayed at +155 mV for 30 us after the ramp before it moved: the mirror gates (about 3 pF) charged from the pair's 25 nA. Doubling the pair current with six-unit diodes brought the common mode within 20 mV of VCM 54 us after the ramp at tt (64 us before). A reset, as the start-up sequence has, holds the integrators at VCM meanwhile.
 
 **Noise.** Each output device of the CMFB adds shot noise of its 2.8 nA, about 16 nV/√Hz at the input within the orl's bandwidth. Like the Gm5 and OTA noise it enters at DL and DR, ahead of the output chopper, so it lands at the chopping frequency rather than in the baseband.
+
+## Output stage inner loop (out_stage)
+
+**Inner loop under-damped.** Broken at MO's gate in the whole circuit (held in phase A, Middlebrook's double injection, inner_loop bench), the nested Miller loop through C_M2 = 0.5 pF had 28° of margin at fast_hot and OUT = 1.3 V, and 44° at tt: MO's gate node and OUT share the crossing near 30 MHz. Fix: C_M2 = 2 pF, which brings the crossing down to 15 to 27 MHz. `signoff sim signoff/thasense.toml inner_loop stability --corner tt,slow_cold,fast_hot`, nominal devices: inner margin 72.5° at tt, 79.1° at slow_cold and 68.7° at fast_hot (worst of OUT at 0.2, 0.7 and 1.3 V); the main loop keeps 86.2°, 87.0° and 85.3° of margin and 88.8, 70.8 and 90.3 dB of loop gain. A known loop of 45.0° broken the same way in the same deck reads 44.9°.
