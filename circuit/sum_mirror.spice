@@ -14,10 +14,10 @@ XM3 D3 A EL EL sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=126.
 XM4 D4 A ER ER sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12 $ matches M3
 
 * bottom output chopper at the cascode drains, NMOS only (nodes near 0.65 V)
-XSA3 D3 OA B VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 0.5 kOhm, 17 mV at 34 uA
-XSA4 D4 OA SO VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XSB3 D3 OB SO VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XSB4 D4 OB B VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XSA3 D3 OA B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ 1 kOhm, 34 mV off M3's V_DS; W=8 doubled the charge per transition
+XSA4 D4 OA SO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XSB3 D3 OB SO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XSB4 D4 OB B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * mirror devices, 74 uA each; unit finger W=5 L=1
 XM1 EL B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 0.8 uA/sq; L=1: longer L gains no g_ds, costs B pole

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported the faults below (R1 to R13). A second reading of the plan and the specification added S1 to S5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, or its row is not met, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported the faults below (R1 to R13). A second reading of the plan and the specification added S1 to S5. Revision 2 of the plan was reviewed in the same way (R14 to R19), and the first cut of revision 2, which departs from the plan in places, had its own review (D1 to D8). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, or its row is not met, the row says so and the item stands in ``signoff/pending``.
 
 All figures quoted here are from the schematic, run by ``signoff run signoff/thasense.toml`` (the sign-off run) or by ``signoff sim`` of the named bench at the named corner.
 
