@@ -166,3 +166,9 @@ These notes answer findings 3, 4 and 8 of the design review of revision 2's firs
 ## Output stage inner loop (out_stage)
 
 **Inner loop under-damped.** Broken at MO's gate in the whole circuit (held in phase A, Middlebrook's double injection, inner_loop bench), the nested Miller loop through C_M2 = 0.5 pF had 28° of margin at fast_hot and OUT = 1.3 V, and 44° at tt: MO's gate node and OUT share the crossing near 30 MHz. Fix: C_M2 = 2 pF, which brings the crossing down to 15 to 27 MHz. `signoff sim signoff/thasense.toml inner_loop stability --corner tt,slow_cold,fast_hot`, nominal devices: inner margin 72.5° at tt, 79.1° at slow_cold and 68.7° at fast_hot (worst of OUT at 0.2, 0.7 and 1.3 V); the main loop keeps 86.2°, 87.0° and 85.3° of margin and 88.8, 70.8 and 90.3 dB of loop gain. A known loop of 45.0° broken the same way in the same deck reads 44.9°.
+
+## Charge per output-chopper transition at fast_hot (sum_mirror)
+
+**Charge set by the bottom switches.** After M6 went to four times the width the charge per transition at SO was −0.16 fC at tt and −0.47 fC at fast_hot against the row's ±0.3 fC. Scratch runs of the sum_mirror bench at fast_hot (nominal devices) took it apart. Twice or four times the capacitance on G and GR changed nothing (−0.51, −0.53 fC), and neither did the top switches at half or twice the width (−0.54, −0.50 fC). The bottom switches set it: W = 2, 4, 8 and 16 gave −0.15, −0.21, −0.47 and −1.48 fC. Fix: the bottom switches at W=4 L=0.15. Their drop at 34 uA is taken from M3's and M4's V_DS, which has about 0.3 V to spare, not from the summing stack's headroom. `signoff sim` of the sum_mirror bench, nominal devices: −0.10 fC at tt and −0.22 fC at fast_hot. At slow_cold it is −0.41 fC, where the PMOS cascode is in triode (the slow-corner work).
+
+The chopped offset did not move with it (`signoff sim signoff/thasense.toml offset --corner fast_hot,tt --samples 10`, PH verified): −72.4 to −7.2 uV at fast_hot (σ 21.3, 6 of 20 outside ±50 uV over both corners) and −66.0 to +16.5 uV at tt (σ 26.6), as before. The bench's charge figure, taken with ideal transconductor currents, is not what sets the offset's mean; V_SO − V_B (−2.2 mV at fast_hot on nominal devices, 10 uV/mV) is.
