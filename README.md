@@ -7,12 +7,17 @@ This is the first cut: every block is transistors on the kit's devices, sized bu
 ## Block diagram
 
 ```
- INP,INN ─ chop_in ─ gm_in (NMOS, R1) ──► DR,DL ─ sum_src (PMOS sources, cascodes, top chopper) ─► G, GR
-                                                                                               │   │
- VREF ─┬─ fb_div (R string, 32 taps, tree mux) ─ FB ─┐                             sum_mirror ◄┘   │
-       └──────────── VREFS (matched path) ──────────┴─ chop_fb ─ gm_fb (PMOS, R2) ─► EL,ER ─────┘   │
- OUT ◄─ out_stage (class A, Miller C) ◄──────────────────────────────────────────────── SO ◄────────┘
- IBIAS ─ bias ─► NBT, PBS, PBC, PBO          CLK,RST_N,CHOP_EN,HOLD_PH ─ chop_ctrl ─ PH ─ chop_drv ─ PA,PAB,PB,PBB
+ INP,INN ─ chop_in ─ gm_in (NMOS, R1, cascoded tails) ──► DR,DL ◄── orl (Gm5) ◄── OUT (sense capacitor, RUN, RST_N)
+                                                            │
+                 sum_src: PMOS fold sources, PMOS cascodes, top output chopper at the cascode drains ─► G, GR
+                                                                                                     │   │
+ VREF ─┬─ fb_div (R string, 32 taps, tree mux) ─ FB ─┐                                   sum_mirror ◄┘   │
+       └──────────── VREFS (matched path) ──────────┴─ chop_fb ─ gm_fb (PMOS, R2) ─► EL,ER ───────────┘   │
+                                                       (bottom output chopper at the NMOS cascode drains)    │
+ OUT ◄─ out_stage (two stages, nested Miller C) ◄───────────────────────────────────────────── SO ◄──────────┘
+ IBIAS ─ bias ─► NBT, NBC, PBS, PBT, PBC, PBO, NBR
+ CLK, RST_N, CHOP_EN, HOLD_PH ─ chop_ctrl ─► PH, RUN ─ chop_drv ─► PA, PAB, PB, PBB (input and feedback choppers)
+                                                                  OA, OAB, OB, OBB (output chopper, own gap)
 ```
 
 ## Results
@@ -60,11 +65,13 @@ The held raw offset of every sample is far above the 3 mV budget, so the chopped
 ## Use
 
 ```
-make sim CORNER=ss VDD=1.62 TEMP=0    # the transistor benches at one corner
+make sim                              # every transistor bench at tt, nominal devices, one line per bench
+make sim CORNER=ss VDD=1.62 TEMP=0    # the same at another corner
+make sim SAMPLES=10                   # with the 10 fixed-seed mismatch samples where a row has them
 make test                             # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make trim` runs the production trim search at one corner (CORNER=tt by default) and prints the code and the trimmed gain error. `make netlist` synthesises chop_ctrl and writes its netlist of kit cells to `build/`. `make layout lvs pex`, `make model` and `make datasheet` are not built yet and stop with a message.
+`make sim` runs the benches in parallel on every core and prints one line per bench as it ends: the rows met and missed, and the log. A bench run that gives no figure makes it fail. `make trim` runs the production trim search at one corner (CORNER=tt by default) and prints the code and the trimmed gain error. `make netlist` synthesises chop_ctrl and writes its netlist of kit cells to `build/`. `make layout lvs pex`, `make model` and `make datasheet` are not built yet and stop with a message.
 
 ## Tools
 
@@ -74,6 +81,8 @@ make test                             # unit tests, then signoff run on every co
 | ngspice 45 | every bench, and the trim search in pipe mode |
 | Yosys with read_slang | synthesis of chop_ctrl |
 | Python 3 with pytest | the trim search, the netlist converter and their tests |
+
+`tools/verilog_to_spice.py` turns the synthesised chop_ctrl into a SPICE subcircuit of kit cells. Yosys's own `write_spice` does not serve here: it writes each cell's pins in the order of the Liberty view, leaves out the power and body pins VPWR, VGND, VPB and VNB that the kit's SPICE cells take in their own order, and writes no subcircuit with the block's ports. The converter reads the pin order of each cell from the kit's SPICE library and ties the power pins to VDD and VSS.
 | SKY130 kit in PDK_ROOT (sky130A) | device models and sky130_fd_sc_hd cells |
 
 The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the run exits 0 but nothing is signed off; SIGNOFF FAIL means a failure outside that list.
