@@ -3,13 +3,13 @@
 .include tb/fixture.spice
 .param code=16
 
-* reset, PH held: an input servo holds OUT at 0.7 V, found by an operating point in phase B
-* and then, at the start of the transient, in phase A; the raw offset is half the difference
-* of the two inputs, at any raw offset the input stage takes. Chopped at 20 mV from the
-* release at 6 us to 28 us; then, with the integrators holding, held in phase A and in
-* phase B at 20 mV, and in phase B at zero input for the gain.
+* reset, PH held: the input that holds OUT at 0.7 V in each held phase, found by
+* operating points with secant steps on the input (at most twelve);
+* the raw offset is half the difference of the two inputs, at any raw offset the input
+* stage takes. Chopped at 20 mV from the release at 6 us to 28 us; then, with the
+* integrators holding, held in phase A and in phase B at 20 mV, and in phase B at zero
+* input for the gain.
 .param phb=1
-.param ks=1e5
 
 * bench-only current out of DL (0 by default): a raw offset of iraw/Gm for the range rows
 .param iraw=0
@@ -20,42 +20,79 @@ Vrst rst_n 0 pwl(0 0 6u 0 6.01u {vdd})
 Ven chop_en 0 pwl(0 {vdd} 28u {vdd} 28.01u 0)
 Vhold hold_ph 0 pwl(0 {phb*vdd} 33u {phb*vdd} 33.01u {vdd})
 
-* servo: integrates 0.7 V - OUT while its gate is high; the operating point solves it
-Vga ga 0 pwl(0 {1-phb} 5.8u {1-phb} 5.81u 0)
-Vgb gb 0 dc {phb}
+* input: the level found in reset until 5.8 us, then 20 mV from 5.9 us
+Vsv vsv 0 dc 20m
+Vgsv gsv 0 pwl(0 1 5.8u 1 5.81u 0)
 Vstep vstep 0 pwl(0 0 5.9u 0 5.91u 20m 37u 20m 37.01u 0)
-Bsa 0 sva i = 1n*{ks}*(0.7 - v(out))*v(ga)
-Csa sva 0 1n
-Rsa sva 0 1e12
-Bsb 0 svb i = 1n*{ks}*(0.7 - v(out))*v(gb)
-Csb svb 0 1n
-Rsb svb 0 1e12
-Bdiff vdiff 0 v = v(ga)*v(sva) + v(gb)*v(svb) + v(vstep)
+Bdiff vdiff 0 v = v(vsv)*v(gsv) + v(vstep)
 
 .control
 set num_threads=1
 let sent = -1e30
 
-* phase B servo, in reset
-op
-let vin_b = v(svb)
-let out_sb = v(out)
-alterparam phb=0
-reset
+* input for OUT at 0.7 V in reset: phase B (1), then phase A (0), left applied for the transient
+set vin_b = -1e30
+set out_sb = -1e30
+set vin_a = -1e30
+set out_sa_op = -1e30
+foreach phase 1 0
+  if $phase = 0
+    alterparam phb=0
+    reset
+  end
+  set vin = 0.02
+  set vout = -1e30
+  set vprev = 1
+  set oprev = 0
+  repeat 12
+    alter vsv dc = $vin
+    op
+    let o = v(out)
+    set vout = "$&o"
+    if abs(o - 0.7) < 2e-5
+      break
+    end
+    * slope from the last two points when it is a plausible gain, else the nominal 20
+    let slope = 20
+    let dv = $vin - $vprev
+    if abs(dv) > 1e-4
+      let sl = (o - $oprev)/dv
+      if (sl > 2) & (sl < 60)
+        let slope = sl
+      end
+    end
+    set vprev = $vin
+    set oprev = "$&o"
+    let vn = $vin + (0.7 - o)/slope
+    if vn > 0.3
+      let vn = 0.3
+    end
+    if vn < -0.3
+      let vn = -0.3
+    end
+    set vin = "$&vn"
+  end
+  if $phase = 1
+    set vin_b = $vin
+    set out_sb = $vout
+  else
+    set vin_a = $vin
+    set out_sa_op = $vout
+  end
+end
 
-save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2) v(sva)
+save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2) v(vdiff)
 tran 5n 41u
 
 let vdd_set = v(vdd)[0]
 let vd = v(xdut.xorl.v1) - v(xdut.xorl.v2)
-let vin_b = op1.vin_b
-let out_sb = op1.out_sb
+let vin_b = $vin_b
+let out_sb = $out_sb
+let vin_a = $vin_a
 
-* phase A servo, held from the operating point until 5.8 us
-let vin_a = sent
+* phase A in reset, held at the level found until 5.9 us
 let out_sa = sent
 let out_sa_pp = sent
-meas tran vin_a avg v(sva) from=5u to=5.8u
 meas tran out_sa avg v(out) from=5u to=5.8u
 meas tran out_sa_pp pp v(out) from=5u to=5.8u
 
@@ -124,15 +161,15 @@ if ok = 1
   echo "orl_resid_mv = $&resid_mv"
   echo "orl_gain = $&gain"
 
-  * raw offset before the loop acts: the servo found the input that puts OUT at 0.7 V in
-  * each held phase, so the raw offset (phase A sense) is half their difference. A servo
+  * raw offset before the loop acts: the search found the input that puts OUT at 0.7 V in
+  * each held phase, so the raw offset (phase A sense) is half their difference. A search
   * that left OUT more than 1 mV away gives no figure.
   let raw_mv = sent
   if (abs(out_sa - 0.7) < 1m) & (abs(out_sb - 0.7) < 1m) & (out_sa_pp < 1m)
     let raw_mv = (vin_b - vin_a)/2*1e3
   end
   if raw_mv = sent
-    echo "orl: input servo did not hold OUT in reset ($&out_sa and $&out_sb V)"
+    echo "orl: input search did not hold OUT in reset ($&out_sa and $&out_sb V)"
     let ok = 0
   else
     let corr_mv = raw_mv - resid_mv

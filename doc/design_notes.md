@@ -172,3 +172,7 @@ These notes answer findings 3, 4 and 8 of the design review of revision 2's firs
 **Charge set by the bottom switches.** After M6 went to four times the width the charge per transition at SO was −0.16 fC at tt and −0.47 fC at fast_hot against the row's ±0.3 fC. Scratch runs of the sum_mirror bench at fast_hot (nominal devices) took it apart. Twice or four times the capacitance on G and GR changed nothing (−0.51, −0.53 fC), and neither did the top switches at half or twice the width (−0.54, −0.50 fC). The bottom switches set it: W = 2, 4, 8 and 16 gave −0.15, −0.21, −0.47 and −1.48 fC. Fix: the bottom switches at W=4 L=0.15. Their drop at 34 uA is taken from M3's and M4's V_DS, which has about 0.3 V to spare, not from the summing stack's headroom. `signoff sim` of the sum_mirror bench, nominal devices: −0.10 fC at tt and −0.22 fC at fast_hot. At slow_cold it is −0.41 fC, where the PMOS cascode is in triode (the slow-corner work).
 
 The chopped offset did not move with it (`signoff sim signoff/thasense.toml offset --corner fast_hot,tt --samples 10`, PH verified): −72.4 to −7.2 uV at fast_hot (σ 21.3, 6 of 20 outside ±50 uV over both corners) and −66.0 to +16.5 uV at tt (σ 26.6), as before. The bench's charge figure, taken with ideal transconductor currents, is not what sets the offset's mean; V_SO − V_B (−2.2 mV at fast_hot on nominal devices, 10 uV/mV) is.
+
+## Orl bench: the input servo's operating point
+
+**Operating point that did not converge.** The input servo that finds the raw offset in reset was an integrator of 1e8 V/V DC gain, solved by an operating point of the whole circuit. In the first full run of the orl bench (`signoff sim`, 36 runs) 18 runs gave no figure: gmin and source stepping failed, or a phase-B solution sat at OUT = 1.93 V with the servo's node at +1.3 kV, where the input switches no longer behave like switches, and a single fast_hot run took 17 minutes. Lowering the DC gain to 1e4 and clamping the servo's input at ±0.3 V fixed two of three such runs, not the third. Fix: no servo. Operating points with a fixed input, at most twelve, take secant steps on the input until OUT is within 20 uV of 0.7 V (the nominal gain of 20 until two points give a slope between 2 and 60), first in phase B, then in phase A, whose level the transient starts from. The bench's own tests (stand-in with a known residual, raw offset from −100 to +100 mV and held gains of 11 and 20) pass.
