@@ -176,3 +176,17 @@ The chopped offset did not move with it (`signoff sim signoff/thasense.toml offs
 ## Orl bench: the input servo's operating point
 
 **Operating point that did not converge.** The input servo that finds the raw offset in reset was an integrator of 1e8 V/V DC gain, solved by an operating point of the whole circuit. In the first full run of the orl bench (`signoff sim`, 36 runs) 18 runs gave no figure: gmin and source stepping failed, or a phase-B solution sat at OUT = 1.93 V with the servo's node at +1.3 kV, where the input switches no longer behave like switches, and a single fast_hot run took 17 minutes. Lowering the DC gain to 1e4 and clamping the servo's input at ±0.3 V fixed two of three such runs, not the third. Fix: no servo. Operating points with a fixed input, at most twelve, take secant steps on the input until OUT is within 20 uV of 0.7 V (the nominal gain of 20 until two points give a slope between 2 and 60), first in phase B, then in phase A, whose level the transient starts from. The bench's own tests (stand-in with a known residual, raw offset from −100 to +100 mV and held gains of 11 and 20) pass.
+
+## Systematic chopped offset at fast_hot
+
+The chopped offset on nominal devices is −43 uV at fast_hot (offset bench, `signoff sim`, and −43.0 uV in a plain ngspice run of the same deck), so three samples of ten miss ±50 uV however small the random part. Scratch runs of that deck with one block replaced at a time:
+
+| change | offset (uV) |
+|---|---|
+| none | −43.0 |
+| no offset-reduction loop | −57.0 |
+| ideal input chopper (switching sources, no charge) | −39.3 |
+| ideal feedback chopper | −31.0 |
+| ideal output chopper, both halves (switches of 300 Ω, no charge) | −43.9 |
+
+The output chopper's charge, which the sum_mirror bench's row measures, takes no part in it, and the input chopper little. The feedback chopper gives −12 uV; about −30 uV comes from elsewhere and has not been traced yet. It is open.
