@@ -39,22 +39,29 @@ XCGR GR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ matches XCG
 * current error between out_stage's input device and M1 (bias lines, out_stage
 * mirror, device thresholds) leaves no V_SO - V_B. out_stage sets V_SO about
 * 10 mV below the unservoed V_B, so W rests near 30 mV of forward bias.
-* Slow (unity near 0.2 MHz) and fed through RC filters, so B and SO see only
-* two resistors at the loop's frequencies.
+* Slow (unity near 0.2 MHz: 10 uS pair, 0.25 body ratio, 1.7 pF) and fed
+* through RC filters, so B and SO see only two resistors at the loop's
+* frequencies. Settles 7 to 15 us after a supply ramp.
 XRF1 SO SOF VSS sky130_fd_pr__res_high_po_0p69 l=100 $ 48 kOhm filter
 XRF2 B BF VSS sky130_fd_pr__res_high_po_0p69 l=100 $ matches XRF1
 XMS1 ZC SOF CS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area: 0.17 mV of V_T each
 XMS2 PC BF CS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMS1
 XMC1 Z A ZC VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal V_DS on the pair: no DIBL offset
 XMC2 PZ A PC VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMC1
-XMST CS B VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail, long device at V_B
-XMSP1 PZ PZ PZ1 VDD sky130_fd_pr__pfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=40 in two: strong inversion, low gm/I
-XMSP1B PZ1 PZ VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP2 Z PZ PZ2 VDD sky130_fd_pr__pfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMSP1
-XMSP2B PZ2 PZ VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMST CS B VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=20 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ tail, long device at V_B; 0.9 uA at tt (W=5: 0.3 uA, 20 us to settle)
+XMSP1 PZ PZ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L=0.2: room for MC2, MS2 at slow_cold (W=2 L=40 left none)
+XMSP2 Z PZ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMSP1
 XCZ Z VSS sky130_fd_pr__cap_mim_m3_1 W=29 L=29 $ 1.7 pF integrator
 XMF VDD Z W VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower into the well
 XMW W B VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pull-down, as the tail
+* floor on Z a little below where MF starts to conduct, so that an undershoot
+* at power-up leaves Z near its working level (MF alone leaves 0.4 to 0.6 V of
+* dead travel at a small error). K: MF's V_GS at about a third of MW's current;
+* XMK, at a sixteenth of XMKR's density, stays below 4 nA when W is live.
+XMKB K2 PZ VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the pair's half current
+XMKR K2 K2 K VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clamp replica
+XMFR K K VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMF
+XMK VDD K2 Z VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * p-well to deep n-well junction of each isolated well, until drawn. Wells
 * assumed 6 um longer and 3 um wider than their devices: 0.38 fF/um2 and
