@@ -162,3 +162,37 @@ These notes answer findings 3, 4 and 8 of the design review of revision 2's firs
 **CMFB start-up after a supply ramp.** With no reset the common mode stayed at +155 mV for 30 us after the ramp before it moved: the mirror gates (about 3 pF) charged from the pair's 25 nA. Doubling the pair current with six-unit diodes brought the common mode within 20 mV of VCM 54 us after the ramp at tt (64 us before). A reset, as the start-up sequence has, holds the integrators at VCM meanwhile.
 
 **Noise.** Each output device of the CMFB adds shot noise of its 2.8 nA, about 16 nV/√Hz at the input within the orl's bandwidth. Like the Gm5 and OTA noise it enters at DL and DR, ahead of the output chopper, so it lands at the chopping frequency rather than in the baseband.
+
+## Level servo on the summing mirror's well (sum_mirror)
+
+The servo puts M1 and M2 in one isolated p-well W and drives W from a slow integrator that compares SO with B through RC filters, so that the body effect moves V_B onto V_SO whatever current error out_stage's input path carries. out_stage's MA is 4/3 of M1's width, so W rests at a few tens of mV of forward bias. Figures are from the schematic: `signoff sim` where a row is named, otherwise plain ngspice runs of the whole circuit from a supply ramp (VDD from 0 in 1 us, reset released at 2 us, chopped, read over the offset bench's windows, PH seen to chop in every run).
+
+**Slow start, not a second state.** The first cut's operating points left four fast_hot samples with W near 0 and V_SO − V_B near −18 mV. There the operating point had fallen back to ngspice's pseudo-transient, which stopped with the integrator output Z at 0.32 V, below the threshold of the follower MF; a transient from that point reached the working state (fast_hot sample 1: W 0.08 V, V_SO − V_B +0.39 mV at 22 us). The servo was simply slow: the tail, a W=5 L=20 device at V_B against the pair's W/L of 1, carried 0.3 uA, so the pair gave 3.5 uS and the loop's unity frequency was 64 kHz, not 0.2 MHz. After a supply ramp Z has to climb about 0.65 V before MF conducts, driven only by V_SO − V_B at W = 0 (about −15 mV). From a ramp at nominal devices W was still 0.04 V at tt and 4 mV at slow_cold in the offset window, with V_SO − V_B −5.1 and −13.3 mV and an offset of +325 uV and −3.5 mV.
+
+**No room for the integrator's PMOS mirror at slow_cold.** With three times the tail current (W=15, 0.9 uA at tt, 10 uS) the W=2 L=40 mirror needed a V_SG near 1.4 V at ss and 0 °C, which left the cascode MC2 and the pair device in triode and held Z at 0.1 V. Fix: W=4 L=20.
+
+**Dead travel after the power-up overshoot.** In the first 3 to 5 us after the ramp W rises to 0.4 to 0.48 V at tt and slow_cold (the well's junction clamps it); Z then falls below MF's threshold and climbs back at the small-error rate. Splitting the 1.7 pF between VDD and VSS, so that Z starts near its working level, left the overshoot as it was (slow_cold: W 0.48 V at 3 us either way) and couples the supply into W, so it was not kept. Fix: a floor on Z a little below MF's threshold, set by a replica of MF at about a third of its current and a clamp device at a sixteenth of its replica's density, which leaks at most a few nA into Z once W is live. After the ramp the servo now settles within 10 us at tt and fast_hot and within 15 us at slow_cold (nominal), with one state in every run.
+
+**Levels and offset over ten samples.** Ramp runs (plain ngspice, 10 samples each; these samples are other draws than signoff's, see the last note):
+
+| corner | V_SO − V_B (mV) | V_GR − V_G (mV) | W (mV) | offset (uV) |
+|---|---|---|---|---|
+| tt | −0.63 to +0.74, mean +0.17, sd 0.40 | −1.24 to +1.29, sd 0.80 | 59 to 72 | −55.6 to −9.0, sd 13.5 |
+| fast_hot | −0.51 to +0.92, mean +0.35, sd 0.41 | −1.13 to +1.48, sd 0.81 | 70 to 83 | −65.4 to −26.7, sd 11.4 |
+
+Nominal devices: V_SO − V_B +0.07 mV at tt, +0.06 mV at fast_hot, −0.11 mV at slow_cold, and offset −26.6, −45.1 and −81.0 uV. The remaining V_SO − V_B tracks V_GR − V_G (about 0.45 mV per mV), and the offset follows V_GR − V_G at about 18 uV/mV; the replica composite, which the servo does not see, now sets most of the spread.
+
+**Results.** `signoff sim signoff/thasense.toml offset --corner tt,fast_hot --samples 10 -j 2`, PH chopping in every run:
+
+| row (limit) | before the servo | now |
+|---|---|---|
+| offset, tt (±50 uV) | −62.8 to +18.6 uV (σ 26.5), 1 outside | −39.3 to −7.9 uV (σ 12), all inside |
+| offset, fast_hot (±50 uV) | −71.6 to −7.1 uV (σ 21), 3 outside | −57.7 to −25.4 uV (σ 10.6), 3 outside (samples 4, 9, 10: −57.7, −53.9, −50.8) |
+| function_typical, tt nominal (±2%) | +1.35% | +1.03% |
+| cmrr, tt, 10 samples (≥ 80 dB) | 85.1 to 86.4 dB | 85.2 to 86.5 dB |
+
+The spread halved; what is left at fast_hot is the systematic part, −45 uV at nominal devices: the charge per output-chopper transition (−0.47 fC at fast_hot) and the part that comes with the offset-reduction loop.
+
+**Cost in phase margin.** `signoff sim signoff/thasense.toml stability`, nominal: 76.6° at tt (loop gain 89.0 dB, crossing 293 kHz), 75.4° at fast_hot (90.9 dB), 77.2° at slow_cold (87.3 dB). The same deck with the summing mirror before the servo gives 86.3° at tt; with W held by an ideal source at its working level, 82.7°. The servo's unity frequency (about 0.2 MHz) sits near the main loop's crossing. A 5 pF integrator capacitor (81.2°) or the old 0.3 uA tail (81.5°) gives back most of it at three times the settling time; the row is met either way, so the faster servo is kept.
+
+**Scratch samples are not signoff's samples.** signoff runs ngspice in HSPICE compatibility mode ("Compatibility modes selected: hs a"), and that mode changes the kit's mismatch draws for the same seed; a plain `ngspice -b` of a copied run.sp gave another draw (tt sample 2: −55.1 uV against −7.9 uV in the signoff run, and another operating point). A scratch run reproduces a signoff sample only with `set ngbehavior=hsa` in a .spiceinit beside the deck.
