@@ -37,8 +37,9 @@ XCGR GR VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ matches XCG
 
 * level servo: holds V_B at V_SO through M1 and M2's body, so that the
 * current error between out_stage's input device and M1 (bias lines, out_stage
-* mirror, device thresholds) leaves no V_SO - V_B. out_stage sets V_SO about
-* 10 mV below the unservoed V_B, so W rests near 30 mV of forward bias.
+* mirror, device thresholds) leaves no V_SO - V_B. out_stage sets V_SO
+* about 10 mV below the unservoed V_B, so W rests at 60 to 80 mV of forward
+* bias.
 * Slow (unity near 0.2 MHz: 10 uS pair, 0.25 body ratio, 1.7 pF) and fed
 * through RC filters, so B and SO see only two resistors at the loop's
 * frequencies. Settles 7 to 15 us after a supply ramp.
