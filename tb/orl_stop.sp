@@ -87,7 +87,7 @@ let ph_rises2 = 0
 let k = 1
 while k < 20
   let edge_t = sent
-  meas tran edge_t when v(xdut.ph)=vh rise=$&k from=36u to=42.2u
+  meas tran edge_t when v(xdut.ph)=vh rise=$&k from=35.9u to=42.2u
   if edge_t = sent
     break
   end
