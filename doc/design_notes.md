@@ -61,6 +61,8 @@ The chopped benches now use a 5 ns step limit with trtol=1. The 5 ns limit moved
 
 **A `>` in `.control`** was read as a redirect. Fix: `gt`.
 
+**Scratch runs drew other samples.** signoff runs ngspice in HSPICE compatibility mode, which changes the kit's mismatch draws for the same seed, so a plain `ngspice -b` of a copied run.sp gave another sample (tt sample 2 of the offset bench: −55.1 uV against −7.9 uV). Fix: a scratch copy of a sample's deck runs with `set ngbehavior=hsa` in a `.spiceinit` beside it; nominal-device decks agree either way (fast_hot offset −42.8 and −43.0 uV).
+
 **Phase-B servo latched** the sum_mirror bench (OUT at 0 V), because the loop polarity of the bench servo flips with the chopper. Fix: the servo sign follows the phase.
 
 **Figures that passed when nothing was measured.** A reading of the benches found three paths to a passing figure without a measurement: chop_ctrl_tran printed a minimum pulse of 10^18 ns when it found fewer than four PH edges, and it counted runt pulses without letting them reach the pulse row; fb_div printed its step figures even when some operating points gave no plot; the common-mode sweep of the transconductors bench would have compared a sweep with itself had the second one failed. Fix: each prints `failed` in those cases, which leaves the row without a value, so the row fails; a runt sets the minimum pulse to zero. A new row, trim_direction, holds no trim step below zero, because the step row alone passes a divider whose codes run the wrong way.
