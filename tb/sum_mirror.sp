@@ -44,10 +44,7 @@ RFB out vref 100k
 VTGT vtgt 0 0.3
 RSV out outf 1G
 CSV outf 0 1k
-* 1 mS near OUT = VTGT, at most 50 uA: unbounded, the phase-B operating point
-* found a latch with OUT at the rail, 1.5 mA out of ER and B below VSS
-VSGN ssv 0 dc 1
-BSV 0 er I = v(ssv)*50u*tanh(20*(v(outf)-v(vtgt)))
+GSV 0 er outf vtgt 1m
 
 * SO held by 1 F (AC short, and a fixed level in the transient), removed for the R_SO run
 VAM so som 0
@@ -96,7 +93,7 @@ if ph = 1
   echo "---- phase B"
   alter @vphd[dc] = $&vd
   let sgn = -1
-  alter @vsgn[dc] = -1
+  alter @gsv[gain] = -1m
   alter csh = 1
   alter @iso[acmag] = 0
 else
@@ -301,7 +298,7 @@ end
 * ---- phase A again for the level, C_d and charge runs
 alter @vphd[dc] = 0
 let sgn = 1
-alter @vsgn[dc] = 1
+alter @gsv[gain] = 1m
 alter csh = 1
 alter @iso[acmag] = 0
 

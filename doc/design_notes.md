@@ -226,3 +226,5 @@ The spread halved; what is left at fast_hot is the systematic part, −45 uV at 
 **Cost in phase margin.** `signoff sim signoff/thasense.toml stability`, nominal: 76.6° at tt (loop gain 89.0 dB, crossing 293 kHz), 75.4° at fast_hot (90.9 dB), 77.2° at slow_cold (87.3 dB). The same deck with the summing mirror before the servo gives 86.3° at tt; with W held by an ideal source at its working level, 82.7°. The servo's unity frequency (about 0.2 MHz) sits near the main loop's crossing. A 5 pF integrator capacitor (81.2°) or the old 0.3 uA tail (81.5°) gives back most of it at three times the settling time; the row is met either way, so the faster servo is kept.
 
 **Scratch samples are not signoff's samples.** signoff runs ngspice in HSPICE compatibility mode ("Compatibility modes selected: hs a"), and that mode changes the kit's mismatch draws for the same seed; a plain `ngspice -b` of a copied run.sp gave another draw (tt sample 2: −55.1 uV against −7.9 uV in the signoff run, and another operating point). A scratch run reproduces a signoff sample only with `set ngbehavior=hsa` in a .spiceinit beside the deck.
+
+**Second equilibrium; the servo is not kept.** In the whole sign-off run with the servo (`signoff run signoff/thasense.toml`, build/full2) the offset row was met at tt (−38.0 to −5.0 uV) and fast_hot (−47.9 to −15.5 uV), but the DC analyses found a second state: at 50 mV of input the operating point put OUT at 1.76 V, the integrator output Z at the rail and W at 0.65 V, where the main loop no longer regulates (nodesets at the working levels did not move it). The held nonlinearity read 29.7% of full scale at tt and fast_hot (0.004% without the servo), the inner-loop bench lost its figures at OUT = 1.3 V, and the orl bench's input search did not settle in two tt samples. A state that a DC sweep reaches is one the circuit can be left in, so the servo was taken out again; the summing mirror and out_stage are as before it. A servo for V_SO − V_B needs a sense that cannot lock when the main loop is out of regulation (for example one that is reset, or held, while OUT is outside its range); that is open.
