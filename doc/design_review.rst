@@ -99,7 +99,7 @@ Second review
      - The 3 mV raw-offset budget cannot be met together with the headroom and the chopped-node limit: tail and fold-source mismatch alone give several mV, mirror mismatch more.
      - serious
      - The offset-reduction loop is needed and is planned as a block of its own. Not built in the first cut.
-     - Offset bench (vraw_mv for each sample). Measured σ(V_raw) far above 3 mV at tt; listed as offset_loop in the pending list.
+     - Offset bench (vraw_mv for each sample). Measured σ(V_raw) far above 3 mV at tt. The loop is built in revision 2 (orl): rows orl_residual and orl_settling, −0.19 to +0.41 mV and at most 11.5 us over 10 samples at every corner.
    * - S2
      - Tail output conductance shunts R1 and R2 and drifts with common mode and supply beyond the gain budget.
      - serious
@@ -144,11 +144,113 @@ The first cut departed from the plan in its currents and in some device arrangem
      - gm_in's self-cascode tails lose output resistance at 1.0 V common mode, where the smaller pair leaves them 0.35 V, so the gain rises 1.85% from 1.15 to 1.0 V at tt, ten times the tracking line.
      - serious
      - None yet; wider pairs trade it against the x1/x2 row, and a cascode tail with its own bias or a lower-density NBT unit is the next step.
-     - Row gm_in_common_mode (transconductors bench, gm_in from 1.3 to 1.0 V): +2.2% at tt. Open.
+     - Row gm_in_common_mode (transconductors bench, gm_in from 1.3 to 1.0 V): +2.2% at tt in the first cut; met at every corner in revision 2 (+0.02 to +0.04%) with regulated tail cascodes (R14).
    * - C3
      - sum_mirror puts six devices in isolated p-wells but has no VDD port for their deep n-well, so it cannot be drawn and pass LVS as specified.
      - moderate
      - A VDD port on sum_mirror (and on gm_in) when the core is drawn.
-     - LVS of the drawn core; listed as deep_nwell_tie. Open.
+     - VDD ports on gm_in and sum_mirror in revision 2. LVS of the drawn core waits for the layout.
 
 The reviewer found no fault in the changes to gm_fb, fb_div, chop_in's wells, the bias block or the supply current.
+
+Revision 2 of the plan
+----------------------
+
+The first whole-circuit cut was measured, and its misses led to revision 2 of the plan: the output chopper at the cascode drains, the offset-reduction loop, cascoded tails, and a headroom budget at slow_cold. A reviewer who had no part in revision 2 worked cases through it (R14 to R17), and two more faults were found by measurement on revision 1's netlists (R18, R19). Figures in the last column are from the schematic, ``signoff sim`` runs of the named benches of 2026-12-25 and 2026-12-26 (nominal devices unless samples are named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - R14
+     - gm_fb's tail conductance sits across R2/2 and raises its Gm by 5 to 8% at slow_cold, 1.62 V, against about 3% at the trim point, so the trimmed gain misses ±1% over supply.
+     - fatal
+     - Cascoded tails in both transconductors: gm_in's cascode regulated to a fixed drain level on NBC, gm_fb's cascode on PBT. The gm_fb pair at W=240 L=0.35.
+     - Transconductors bench rows x_ratio_supply_low, x_ratio_supply_high, x_ratio_tracking and gm_fb_source_level; row gain_trimmed_supply (trim bench at 1.62 and 1.98 V, every corner); nonlinearity rows. gm_in_common_mode and x_ratio_supply_high are met at every corner (+0.02 to +0.04 %); x_ratio_supply_low, x_ratio_tracking and gm_fb_source_level are missed at slow_cold (and x_ratio_supply_low at tt, 1.62 V: −3.99 %), listed for the slow-corner work; gain_trimmed_supply is met at tt and fast_hot.
+   * - R15
+     - Swap charge with real drain capacitance: 130 to 200 fF on each switched drain gives about 86 uV, the two halves cap R_SO near 1.25 MΩ, and out_stage's current moves V_SO by 15 to 25 mV over the output range.
+     - serious
+     - Cascodes narrowed (34 uA a branch) for C_d ≤ 100 fF; out_stage's input device a copy of M1 at M1's current with a cascode that holds its drain at V_X, and a second gain stage (gain 81 to 84 dB).
+     - Rows switched_drain_cap_cl, _cr, _d3, _d4, mirror_so_level_zero, mirror_gr_level_zero (sum_mirror bench), out_stage_gain and out_stage_input_shift (out_stage bench), loop_gain (stability bench), offset. C_d 71 to 96 fF at tt and fast_hot (609 to 705 fF at slow_cold, listed); V_SO − V_B and V_GR − V_G within ±1 mV at zero input at every corner (sum_mirror bench, nominal devices); out_stage gain 80.8 to 84.2 dB; loop gain met. The offset row is missed (listed).
+   * - R16
+     - Minimum-size top-chopper switches drop 0.16 V at slow_cold and put the PMOS cascode into triode.
+     - serious
+     - PMOS switches W=16 L=0.15, 0.6 kΩ at slow_cold, 20 mV at 34 uA.
+     - Function and gain rows at slow_cold; stack-margin rows not built yet. The function row is met at tt and fast_hot and missed at slow_cold (−5.71 %), where the PMOS cascode is in triode for reasons of the stack, not the switch drop. The stack-margin rows are listed (stack_margin).
+   * - R17
+     - The loss at X, ε_X ≥ 3.4% with the cascode at a third of M1's current, drifts by −0.5% of gain from 27 to 100 °C.
+     - moderate
+     - M6 and M6R at four times the width raise V_X to 0.23 V at tt (xfer_fb 0.976). The drift row and the slow-corner sizing come with the slow-corner work.
+     - No row yet (listed). gain_trimmed rows at 0 and 100 °C. Open; listed with the slow-corner work.
+   * - R18
+     - The chopper did not chop: under ngspice's default truncation tolerance chop_ctrl's second flip-flop missed its transition, so "chopped" figures were held ones.
+     - fatal
+     - trtol=1 for every deck and a 5 ns step limit in the chopped benches; every chopped bench and the trim search check PH's duty and rising-edge count over the window (`tb/ph_chops.inc`) and give no figure otherwise.
+     - Unit tests of the check (tests/test_ph_chops.py: clean, stalled, skipped period, runt, wrong duty); every chopped figure of the sign-off run. Done: every chopped figure of the schematic runs of 2026-12-25 and 2026-12-26 came with PH's duty and edge count checked.
+   * - R19
+     - With the output chopper at the cascode drains, −49 to +145 uV remained at tt with the raw offset nulled, from about 2.6 fC per transition and V_SO − V_B, V_GR − V_G.
+     - serious
+     - Own drives OA..OBB with a 0.13 to 0.40 ns gap centred on PA..PBB's transitions; each switched node meets one switch turning off and a matched one turning on; 1 pF on G and GR stops the composites rectifying the swap.
+     - Rows output_drive_gap_*, output_drive_centre_* (chop_drv bench), output_chopper_charge and its known-answer row (sum_mirror bench), offset. Drive gaps 0.13 to 0.40 ns and centres within ±0.12 ns at every corner (met); charge per transition −0.10 fC at tt and −0.22 fC at fast_hot after the bottom switches went to W=4 (−0.41 fC at slow_cold, listed).
+
+Review of revision 2's first cut
+--------------------------------
+
+The first cut of revision 2 departs from the plan in six ways: a two-stage output stage with nested Miller compensation, 1 pF on G and GR, 34 uA summing branches, an offset-reduction loop with one integrator per chopper phase, bias lines built from replicas and diodes as listed in the design notes, and wider transconductor pairs with well-junction estimates. A reviewer who had no part in it read the specification, the plan and the circuit, and worked cases through it with hand figures and short scratch runs of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - D1
+     - The summing stack does not fit at 1.62 V: at slow_cold, held, V_G is 1.36 V and the sum_src cascode has 30 mV of V_SD against 90 mV of V_DSAT; also in triode at tt, 1.62 V. Held gain −5.0% from 1.8 to 1.62 V at ss, 0 °C; C_d at CL 727 fF; offset −1677 to +197 uV.
+     - fatal
+     - None in this cut: about 0.1 V must be won back at slow_cold (mirror devices at lower density, fold units at half density, less switch drop), with the plan's stack-margin rows. That is the slow-corner work.
+     - Rows at slow_cold listed in ``signoff/pending``. Open (slow-corner work).
+   * - D2
+     - M5 is saturated at every corner (V_DS5/V_DSAT5 1.18 to 1.23), so the composite is a plain self-cascode rather than the linear-region divider.
+     - serious
+     - None in this cut; M5 is brought into the linear region with the slow-corner sizing, with its row and the planted fault M5 as a diode.
+     - Listed (m5_linear, fault_m5_diode). Open (slow-corner work).
+   * - D3
+     - The two offset-loop integrators have no common-mode control: their common mode follows OUT through the sense capacitor, drifts under leakage while holding, and a common mode far from VCM moved the offset by tens of uV.
+     - serious
+     - Common-mode feedback that holds the Gm5 pair's total current: four R5 units from each Gm5 source to a midpoint, compared with the replica's source node by a PMOS pair that puts equal currents of at most about 5.5 nA into both virtual grounds.
+     - Rows orl_cm_leak_chopped, orl_cm_leak_held and orl_cm_leak_residual (orl_cm bench, 2 nA into and out of each virtual ground) and orl_noreset_cm, orl_noreset_residual (orl_noreset bench, supply ramp with no reset), every corner: met.
+   * - D4
+     - A stopped clock with CHOP_EN high keeps RUN high, so the sense capacitor becomes a proportional path from OUT into DR or DL (gain −23% at tt).
+     - serious
+     - Clock-loss timers: each phase's drive clears a 128 fF capacitor that about 80 nA charges in the other phase; when PH has not moved for 1.5 to 1.8 us the orl's RUNE falls, S goes to VCM and both integrators hold.
+     - Rows orl_stop_low_gain, orl_stop_high_gain (gain within ±0.5 % of the held gain with the clock stopped low and high), orl_stop_hold_low/high and orl_stop_resume_low/high (orl_stop bench, every corner): met. The planted fault orl_no_clock_hold (timers removed) fails orl_stop_low_gain.
+   * - D5
+     - The output stage's inner loop has 32° of margin at fast_hot and 35° at tt, broken at MO's gate, and a load step rings.
+     - moderate
+     - C_M2 from 0.5 to 2 pF.
+     - Row inner_loop_margin (inner_loop bench: Middlebrook double injection at MO's gate in the whole circuit, held, OUT at 0.2, 0.7 and 1.3 V) with a known 45° loop in the same deck (inner_loop_margin_check): 72.5° at tt, 79.1° at slow_cold, 68.7° at fast_hot. Main loop 85.3 to 87.0°.
+   * - D6
+     - The chopped offset misses at tt (7 of 10 samples outside ±50 uV); the random part of V_SO − V_B is 1.1 mV rms against 0.5 mV, set by out_stage's current-defining devices and the PBO chain.
+     - serious
+     - Not fixed. The bottom output-chopper switches at W=4 halve the charge per transition. A level servo on the p-well of M1 and M2 met the offset at tt and fast_hot but had a second equilibrium with OUT at the rail (held nonlinearity 29.7 % at tt), so it was taken out. About −43 uV at fast_hot is systematic on nominal devices: about −12 uV from the feedback chopper, the rest not yet traced.
+     - Offset row missed: −66.0 to +16.5 uV at tt, −72.4 to −7.2 uV at fast_hot (``signoff sim`` of the offset bench, 10 samples each). Listed, with three recorded attempts.
+   * - D7
+     - The transfer losses drift by −0.40% from 27 to 100 °C at tt against ±0.3%, because the 34 uA branch raised I1/I3 to 2.2.
+     - moderate
+     - Traded against D1's fix in the slow-corner work.
+     - gain_trimmed rows at 0 and 100 °C. Open; listed with the slow-corner work.
+   * - D8
+     - The orl bench gives no figure when the raw offset before correction exceeds about 46 mV (slow_cold sample 8), though the loop settled.
+     - moderate
+     - The bench finds the input that holds OUT at 0.7 V in reset in each held phase by operating points with secant steps on the input, so the raw offset is read at any level the input stage takes; bench currents of ±3.7 uA out of DL (about ±100 mV) test the loop at the end of its range.
+     - Rows orl_residual and orl_settling (10 samples, every corner) met: −0.19 to +0.41 mV and at most 11.5 us. The range rows are missed on the +100 mV side (residual 0.65 to 0.72 mV; Gm5's range is 3.4 to 4.0 uA) and listed.
+
+The reviewer found no fault in the main loop's stability (phase margin 88 to 89°, loop gain 70 to 90 dB), the output stage's gain and swing, the power (0.74 mW at tt), the start-up of every bias line, the orl's loop sign, range and step recovery, or the transconductors. sum_mirror's isolated p-wells had no junction estimate (the junction estimates were drawn up with the level servo and went out with it; they are listed with the layout).
