@@ -2,7 +2,7 @@
 
 thasense is a chopped current-feedback instrumentation amplifier IP for SKY130. It senses the drop across a shunt on a 1.0 to 1.3 V processor core rail and drives a power-telemetry ADC with a gain of 20 V/V, referred to a 0.3 V output reference: OUT = VREF + 20·(INP − INN) for inputs from −5 to +50 mV. It runs from 1.62 to 1.98 V over 0 to 100 °C and its gain is set by one trim at 27 °C and 1.8 V through five trim pins. The two transconductor currents are summed in folded mirrors that use the adaptive self-biased cascode, in which a linear-region transistor under a diode-connected one sets each cascode gate from the mirror's own input current.
 
-This is the first cut: every block is transistors on the kit's devices, sized but not drawn, and the figures below come from the schematic. It works at the typical and the fast corner at their own supplies (1.8 and 1.98 V). The summing stack needs a supply of about 1.74 V at tt, so at 1.62 V the gain falls by 20% at tt and by 46% at the slow corner (ss, 0 °C).
+This is revision 2 of the first cut: every block is transistors on the kit's devices, sized but not drawn, and the figures below come from the schematic. Revision 2 chops for real (PH is checked in every chopped run), moves the output chopper to the cascode drains, adds the offset-reduction loop (orl) and cascodes the transconductor tails. At the typical and the fast corner it meets the specification's rows except the chopped offset (three samples of ten outside ±50 uV at each, by up to 22 uV) and the trimmed gain at tt and 1.62 V (−1.53%). At the slow corner (ss, 1.62 V, 0 °C) the summing stack does not fit, so the gain, nonlinearity, CMRR and offset rows miss there; that is the next piece of work.
 
 ## Block diagram
 
@@ -22,31 +22,33 @@ This is the first cut: every block is transistors on the kit's devices, sized bu
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), made by the sign-off run `signoff run signoff/thasense.toml` of 2026-12-25 with the benches named in the last column. The corners are tt (1.8 V, 27 °C, common mode 1.15 V), slow_cold (ss, 1.62 V, 0 °C, 1.0 V) and fast_hot (ff, 1.98 V, 100 °C, 1.3 V). Rows with mismatch use 10 fixed-seed samples.
+Every figure is from the schematic (no layout is drawn yet), made by the sign-off run `signoff run signoff/thasense.toml` inside CI (`.ci/run` on a clean clone, 2026-12-26) with the benches named in the last column. Every chopped figure comes from a run in which PH was seen to chop. The corners are tt (1.8 V, 27 °C, common mode 1.15 V), slow_cold (ss, 1.62 V, 0 °C, 1.0 V) and fast_hot (ff, 1.98 V, 100 °C, 1.3 V). Rows with mismatch use 10 fixed-seed samples.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| gain error at code 16, chopped | ±2% (tt), ±5% | +0.23% | −45.9% | +0.35% | function |
-| the same with VDD at 1.62 V and 1.98 V (project row) | ±5% | −19.9%, +0.81% | −45.9%, +3.87% | −4.62%, +0.35% | function |
-| trimmed gain error, typical, mismatch | ±0.3% | −0.19 to +0.20% in 9 samples, −2.84% in one | | | trim |
-| trimmed gain error, 0/27/100 °C | ±1% | −0.38 to +0.01% | −18.3 to −45.9% | +0.25 to +0.42% | trim |
-| chopped input offset, mismatch | ±50 uV | −7.3 to +7.0 mV | −4.4 to +5.9 mV | −0.65 to +32.5 mV | offset |
-| held raw offset, mismatch (not a row) | 3 mV rms budget | −19 to +50 mV | −27 to +71 mV | −10 to +45 mV | offset |
-| DC CMRR, mismatch | ≥ 80 dB | 41 to 58 dB | 62.5 to 66.4 dB | 29.9 to 61.3 dB | cmrr |
-| nonlinearity, held in phase A and B | ≤ 0.1% FS | 0.018% | 1.57% | 0.021% | linearity |
-| closed-loop bandwidth (row at the slow corner) | ≥ 200 kHz | | 298 kHz | | bandwidth |
-| supply power, reference included | ≤ 1.0 mW | 0.588 mW | | | power |
-| phase margin, held | ≥ 55° | 88.8° | 131.9° | 88.2° | stability |
-| start-up, VDD ramped with the rail applied | ≤ 50 us | 2 us | 2 us | 1 us | startup |
-| peak current from the sensed rail during start-up (not a row) | | 1.0 uA | 1.1 uA | 0.6 uA | startup |
-| gm·R, input / feedback pair | ≥ 10 | 13.0 / 13.6 | 14.7 / 15.7 | 10.3 / 11.2 | transconductors |
-| input over feedback gm·R | 0.9 to 1.1 | 0.958 | 0.939 | 0.921 | transconductors |
-| gm_in change from 1.3 to 1.0 V common mode (project row) | ±0.2% | +2.2% | +3.5% | +1.5% | transconductors |
-| output ripple, mismatch (stretch) | ≤ 5 mVpp | | | 31 to 792 mVpp | ripple |
+| gain error at code 16, chopped | ±2% (tt), ±5% | +1.33% | −5.71% | +1.27% | function |
+| the same with VDD at 1.62 V and 1.98 V (project row) | ±5% | −0.25%, +1.44% | −5.71%, +1.27% | +0.89%, +1.27% | function |
+| trimmed gain error, typical, mismatch | ±0.3% | −0.10 to +0.18% | | | trim |
+| trimmed gain error at 0, 27 and 100 °C | ±1% | −0.05, +0.04, −0.13% | −6.90, −3.50, −1.48% | +0.15, +0.21, −0.03% | trim |
+| trimmed gain error at 1.62 V and 1.98 V (project row) | ±1% | −1.53%, +0.15% | −6.90%, −0.01% | −0.40%, −0.03% | trim |
+| chopped input offset, mismatch | ±50 uV | −66.0 to +16.5 uV | −962 to +876 uV | −72.4 to −7.2 uV | offset |
+| DC CMRR, mismatch | ≥ 80 dB | 85.4 to 86.3 dB | 77.8 to 82.7 dB | 86.0 to 87.0 dB | cmrr |
+| nonlinearity, held in phase A and B | ≤ 0.1% FS | 0.004% | 0.489% | 0.004% | linearity |
+| closed-loop bandwidth (row at the slow corner) | ≥ 200 kHz | | 224 kHz | | bandwidth |
+| supply power, reference included | ≤ 1.0 mW | 0.830 mW | | | power |
+| phase margin, held; loop gain A·β (project row, ≥ 54 dB) | ≥ 55° | 86.3°, 88.8 dB | 87.0°, 70.8 dB | 85.3°, 90.3 dB | stability |
+| output stage's inner loop margin (project row) | ≥ 55° | 72.4° | 79.0° | 68.6° | inner_loop |
+| start-up, VDD ramped with the rail applied, orl settled | ≤ 50 us | 1 us | 2 us | 0 us | startup |
+| residual raw offset after the orl, mismatch (project row) | ±0.5 mV | −0.15 to +0.33 mV | −0.19 to +0.41 mV | −0.14 to +0.26 mV | orl |
+| orl settling from reset, mismatch (project row) | ≤ 20 us | 3.5 to 8.5 us | 3.5 to 11.5 us | 0.5 to 7.5 us | orl |
+| gm·R, input / feedback pair | ≥ 10 | 13.7 / 13.3 | 15.6 / 15.2 | 11.0 / 11.0 | transconductors |
+| input over feedback gm·R | 0.9 to 1.1 | 1.029 | 1.025 | 0.999 | transconductors |
+| gm_in change from 1.3 to 1.0 V common mode (project row) | ±0.2% | +0.02% | +0.04% | +0.02% | transconductors |
+| output ripple, mismatch (stretch) | ≤ 5 mVpp | | | 1.5 to 9.6 mVpp | ripple |
 | gain step between adjacent trim codes, largest and smallest (project rows) | ≤ 0.5%, ≥ 0% | 0.465%, 0.408% | 0.465%, 0.408% | 0.465%, 0.408% | fb_div |
-| input noise at the chopping frequency, held (stretch, estimate from .noise) | ≤ 40 nV/√Hz | 428 | 479 | 406 | noise |
+| input noise at the chopping frequency, held (stretch, estimate from .noise) | ≤ 40 nV/√Hz | 407 | 446 | 387 | noise |
 
-The held raw offset of every sample is far above the 3 mV budget, so the chopped output carries 30 to 800 mV of ripple and clips in some samples. That, and cascode threshold mismatch against the fold devices' drain conductance, sets the chopped offset and the CMRR. The offset-reduction loop is needed. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`, and the design review is in `doc/design_review.rst`.
+At tt and fast_hot the specification's rows are met except the chopped offset (three samples of ten outside at each) and, at 1.62 V and tt, the trimmed gain (−1.53%); of the project's own rows, gm_fb's ratio at 1.62 V and over temperature and the orl's range at +100 mV of raw offset are missed there too. About −43 uV of the offset at fast_hot is systematic on nominal devices; the design notes take it apart. At slow_cold the summing stack does not fit at 1.62 V, which is the next piece of work. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`, and the design review is in `doc/design_review.rst`.
 
 ## Pins
 
@@ -87,4 +89,4 @@ make test                             # unit tests, then signoff run on every co
 
 The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the run exits 0 but nothing is signed off; SIGNOFF FAIL means a failure outside that list.
 
-CI (`.ci/run`) installs pytest and runs `make test` on a clean clone. Its measured wall time on 8 cores was 1404 s (23 minutes) on a clean-clone run of 2026-12-25 and 1792 s on an earlier one; it prints its own wall time in its last line.
+CI (`.ci/run`) installs pytest and runs `make test` on a clean clone. Its measured wall time on 8 cores was 3162 s (53 minutes) on a clean-clone run of 2026-12-26, against an aim of 30 minutes; the trim rows and the orl bench take most of it. It prints its own wall time in its last line.
