@@ -76,7 +76,7 @@ Plan review
      - Power-up with the sensed rail present forward-biases chop_in's p+ diffusions into VDD.
      - moderate
      - 1 kΩ of res_high_po in each input, switch n-wells tied to the resistor-side node, a guard ring at layout.
-     - Startup row at every corner, VDD ramped with the rail applied; the startup bench prints the peak current drawn from the rail, at most 1.1 uA (slow_cold). The guard ring waits for the layout.
+     - Startup row at every corner, VDD ramped with the rail applied; the startup bench prints the peak current drawn from the rail: at most 1.1 uA in the first cut, 8.6 to 18.3 uA in revision 2 (CI run of 2026-12-26, schematic), about 18 mV across the input resistor, below a junction's forward voltage; its source is not traced yet. The guard ring waits for the layout.
    * - R13
      - Feedback polarity is not fixed by the port order.
      - moderate

@@ -34,7 +34,6 @@ let sent = -1e30
 set vin_b = -1e30
 set out_sb = -1e30
 set vin_a = -1e30
-set out_sa_op = -1e30
 foreach phase 1 0
   if $phase = 0
     alterparam phb=0
@@ -77,7 +76,6 @@ foreach phase 1 0
     set out_sb = $vout
   else
     set vin_a = $vin
-    set out_sa_op = $vout
   end
 end
 
@@ -90,7 +88,7 @@ let vin_b = $vin_b
 let out_sb = $out_sb
 let vin_a = $vin_a
 
-* phase A in reset, held at the level found until 5.9 us
+* phase A in reset, held at the level found until 5.8 us
 let out_sa = sent
 let out_sa_pp = sent
 meas tran out_sa avg v(out) from=5u to=5.8u

@@ -39,6 +39,7 @@ Every figure is from the schematic (no layout is drawn yet), made by the sign-of
 | phase margin, held; loop gain A·β (project row, ≥ 54 dB) | ≥ 55° | 86.3°, 88.8 dB | 87.0°, 70.8 dB | 85.3°, 90.3 dB | stability |
 | output stage's inner loop margin (project row) | ≥ 55° | 72.4° | 79.0° | 68.6° | inner_loop |
 | start-up, VDD ramped with the rail applied, orl settled | ≤ 50 us | 1 us | 2 us | 0 us | startup |
+| peak current from the sensed rail during start-up (not a row) | | 15.7 uA | 18.3 uA | 8.6 uA | startup |
 | residual raw offset after the orl, mismatch (project row) | ±0.5 mV | −0.15 to +0.33 mV | −0.19 to +0.41 mV | −0.14 to +0.26 mV | orl |
 | orl settling from reset, mismatch (project row) | ≤ 20 us | 3.5 to 8.5 us | 3.5 to 11.5 us | 0.5 to 7.5 us | orl |
 | gm·R, input / feedback pair | ≥ 10 | 13.7 / 13.3 | 15.6 / 15.2 | 11.0 / 11.0 | transconductors |
