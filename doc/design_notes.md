@@ -214,7 +214,7 @@ Nominal devices: V_SO − V_B +0.07 mV at tt, +0.06 mV at fast_hot, −0.11 mV a
 
 **Results.** `signoff sim signoff/thasense.toml offset --corner tt,fast_hot --samples 10 -j 2`, PH chopping in every run:
 
-| row (limit) | before the servo | now |
+| row (limit) | before the servo | with the servo (since taken out) |
 |---|---|---|
 | offset, tt (±50 uV) | −62.8 to +18.6 uV (σ 26.5), 1 outside | −39.3 to −7.9 uV (σ 12), all inside |
 | offset, fast_hot (±50 uV) | −71.6 to −7.1 uV (σ 21), 3 outside | −57.7 to −25.4 uV (σ 10.6), 3 outside (samples 4, 9, 10: −57.7, −53.9, −50.8) |
@@ -223,7 +223,7 @@ Nominal devices: V_SO − V_B +0.07 mV at tt, +0.06 mV at fast_hot, −0.11 mV a
 
 The spread halved; what is left at fast_hot is the systematic part, −45 uV at nominal devices, which the section on the systematic chopped offset takes apart: not the output chopper's charge, about −12 uV from the feedback chopper, and about −30 uV not traced yet. A deliberate width difference in the servo's pair (V_SO held 0.65 mV above V_B) would move the offset by about +12 uV and meet the row at tt and fast_hot, but it cancels an error that is not understood and moves with corner (−81 uV at slow_cold on nominal devices), so it was not kept.
 
-**Cost in phase margin.** `signoff sim signoff/thasense.toml stability`, nominal: 76.6° at tt (loop gain 89.0 dB, crossing 293 kHz), 75.4° at fast_hot (90.9 dB), 77.2° at slow_cold (87.3 dB). The same deck with the summing mirror before the servo gives 86.3° at tt; with W held by an ideal source at its working level, 82.7°. The servo's unity frequency (about 0.2 MHz) sits near the main loop's crossing. A 5 pF integrator capacitor (81.2°) or the old 0.3 uA tail (81.5°) gives back most of it at three times the settling time; the row is met either way, so the faster servo is kept.
+**Cost in phase margin.** `signoff sim signoff/thasense.toml stability`, nominal: 76.6° at tt (loop gain 89.0 dB, crossing 293 kHz), 75.4° at fast_hot (90.9 dB), 77.2° at slow_cold (87.3 dB). The same deck with the summing mirror before the servo gives 86.3° at tt; with W held by an ideal source at its working level, 82.7°. The servo's unity frequency (about 0.2 MHz) sits near the main loop's crossing. A 5 pF integrator capacitor (81.2°) or the old 0.3 uA tail (81.5°) gives back most of it at three times the settling time; the row is met either way, so the faster servo was chosen, before the servo as a whole was taken out (below).
 
 **Scratch samples are not signoff's samples.** signoff runs ngspice in HSPICE compatibility mode ("Compatibility modes selected: hs a"), and that mode changes the kit's mismatch draws for the same seed; a plain `ngspice -b` of a copied run.sp gave another draw (tt sample 2: −55.1 uV against −7.9 uV in the signoff run, and another operating point). A scratch run reproduces a signoff sample only with `set ngbehavior=hsa` in a .spiceinit beside the deck.
 
