@@ -16,7 +16,7 @@ save v(out) v(vdd) v(xdut.ph)
 * the common mode source steps from 1.0 to 1.3 V at 15 us
 alter @vcm[pwl] = [ 0 1.0 26u 1.0 27u 1.3 ]
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 34u
+tran 50n 34u
 meas tran out_low avg v(out) from=22u to=26u
 meas tran out_high avg v(out) from=30u to=34u
 set ph_from = 22u

@@ -14,7 +14,7 @@ Vdiff vdiff 0 pwl(0 0 26u 0 26.1u 40m)
 set num_threads=1
 save v(out) v(vdiff) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 33u
+tran 50n 33u
 meas tran out_lo avg v(out) from=22u to=26u
 meas tran out_hi avg v(out) from=29u to=33u
 set ph_from = 22u

@@ -14,7 +14,7 @@ Vdiff vdiff 0 pwl(0 0 26u 0 26.1u 20m)
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 33u
+tran 50n 33u
 * chopped, Vin = 0 and 20 mV
 meas tran out_zero avg v(out) from=22u to=26u
 meas tran out_step avg v(out) from=29u to=33u

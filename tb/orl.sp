@@ -80,7 +80,7 @@ foreach phase 1 0
 end
 
 save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2) v(vdiff)
-tran 5n 41u
+tran 50n 41u
 
 let vdd_set = v(vdd)[0]
 let vd = v(xdut.xorl.v1) - v(xdut.xorl.v2)

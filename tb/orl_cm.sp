@@ -19,7 +19,7 @@ Ilk2 0 xdut.xorl.vg2 pwl(0 0 28u 0 28.1u {ileak})
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2) v(xdut.xorl.vcm)
-tran 5n 74.5u
+tran 50n 74.5u
 
 let sent = -1e30
 let vdd_set = v(vdd)[0]

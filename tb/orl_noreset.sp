@@ -17,7 +17,7 @@ Vdiff vdiff 0 pwl(0 20m 99.5u 20m 99.51u 0)
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.v1) v(xdut.xorl.v2) v(xdut.xorl.vcm)
-tran 5n 104.5u
+tran 50n 104.5u
 
 let sent = -1e30
 let vdd_set = v(vdd)[length(v(vdd)) - 1]

@@ -13,7 +13,7 @@ Vdiff vdiff 0 dc 0
 .control
 set num_threads=1
 save v(vdd) i(vvdd)
-tran 5n 20u
+tran 50n 20u
 meas tran i_vdd avg i(vvdd) from=10u to=20u
 meas tran v_sup avg v(vdd) from=10u to=20u
 let power_mw = -i_vdd*v_sup*1e3

@@ -14,7 +14,7 @@ Vdiff vdiff 0 dc 20m
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 5n 28u
+tran 50n 28u
 meas tran out_pp pp v(out) from=22u to=28u
 meas tran out_mean avg v(out) from=22u to=28u
 set ph_from = 22u

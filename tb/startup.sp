@@ -17,7 +17,7 @@ set num_threads=1
 save v(out) v(vdd) i(vcm) v(xdut.ph)
 
 * reference: the settled chopped output at this corner, code and input
-tran 5n 26u
+tran 50n 26u
 meas tran out_final avg v(out) from=22u to=26u
 meas tran v_sup avg v(vdd) from=22u to=26u
 let v90 = 0.9*v_sup
@@ -34,7 +34,7 @@ set reference_chops = "$&ph_chops"
 
 alterparam ramp=1
 reset
-tran 5n 72u
+tran 50n 72u
 meas tran t90 when v(vdd)=$v90_level rise=1
 * current drawn from the sensed rail while VDD comes up
 let rail_current = abs(i(vcm))

@@ -191,3 +191,61 @@ def test_check_commands_cover_the_measuring_span():
     assert commands[:3] == ["set ph_from = 22u", "set ph_to = 33u", "set ph_periods = 11"]
     assert any(c.startswith("meas tran ph_mean") for c in commands)
     assert not any(c.startswith("*") for c in commands)
+
+
+# one transient for the whole search
+
+def pwl_level(at_us):
+    """Vdiff of the search's deck at a time, from the PWL that the deck writes."""
+    values = trim.input_pwl().split()
+    points = [(float(t.rstrip("u")), float(v)) for t, v in zip(values[::2], values[1::2])]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= at_us <= t1:
+            return v0 + (v1 - v0) * (at_us - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_first_segment_is_the_benches_own():
+    assert trim.segment(0) == ((22, 26), (29, 33), 33)
+
+
+def test_later_segments_known_answer():
+    assert trim.segment(1) == ((45, 49), (38, 42), 49)
+    assert trim.segment(2) == ((54, 58), (61, 65), 65)
+    assert trim.SEARCH_STOP_US == trim.segment(trim.MEASUREMENT_BUDGET - 1)[2]
+
+
+@pytest.mark.parametrize("index", range(trim.MEASUREMENT_BUDGET))
+def test_input_sits_at_each_windows_level(index):
+    low, high, end = trim.segment(index)
+    for window, level in ((low, trim.VIN_LOW), (high, trim.VIN_HIGH)):
+        for at in (window[0], sum(window) / 2, window[1]):
+            assert pwl_level(at) == pytest.approx(level)
+    assert max(low[1], high[1]) == end
+
+
+@pytest.mark.parametrize("index", range(1, trim.MEASUREMENT_BUDGET))
+def test_each_later_window_waits_after_the_last_change(index):
+    low, high, _ = trim.segment(index)
+    start = trim.segment(index - 1)[2]
+    first, second = sorted([low, high])
+    assert first[0] - start == trim.CODE_SETTLE_US
+    assert second[0] - first[1] >= trim.INPUT_SETTLE_US
+    assert pwl_level(first[1] + 0.2) != pytest.approx(pwl_level(first[1] - 0.2))
+
+
+def test_trim_pin_levels_known_answer():
+    assert trim.trim_pin_levels(19, 1.8) == [1.8, 1.8, 0.0, 0.0, 1.8]
+    assert trim.trim_pin_levels(0, 1.8) == [0.0] * 5
+    assert trim.trim_pin_levels(31, 1.62) == [1.62] * 5
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_trim_pin_levels_outside_range_fail(code):
+    with pytest.raises(trim.TrimError):
+        trim.trim_pin_levels(code, 1.8)
+
+
+def test_check_commands_follow_a_longer_search():
+    commands = trim.ph_check_commands(str(pathlib.Path(__file__).resolve().parents[1]), 81)
+    assert commands[:3] == ["set ph_from = 22u", "set ph_to = 81u", "set ph_periods = 59"]

@@ -6,6 +6,10 @@ mode on the corner's process, inside one ngspice session so that the mismatch
 sample is kept, then measures the trimmed gain at the corner's own supply,
 temperature and common mode. It uses at most four gain measurements and picks
 the code whose gain lies nearest 20 V/V.
+
+The search's measurements share one transient: the first code waits for the
+offset loop to settle from reset, and each later code is set on the trim pins
+while the run is paused, so it only waits for the loop to follow the new code.
 """
 
 import math
@@ -32,6 +36,16 @@ STEP_AT_US = 26
 LOW_WINDOW_US = (22, 26)
 HIGH_WINDOW_US = (29, 33)
 STOP_US = 33
+STEP_US = "50n"
+
+# later codes of a search: the loop settles 5 us after the code changes (40 mV
+# of OUT at the largest first guess, about 1 uV left of it), one window, the
+# input step, 3 us as after the first step, the other window
+CODE_SETTLE_US = 5
+INPUT_SETTLE_US = 3
+WINDOW_US = 4
+SEGMENT_US = CODE_SETTLE_US + WINDOW_US + INPUT_SETTLE_US + WINDOW_US
+SEARCH_STOP_US = STOP_US + SEGMENT_US * (MEASUREMENT_BUDGET - 1)
 
 PH_CHECK = "tb/ph_chops.inc"
 PH_WINDOW_US = (LOW_WINDOW_US[0], HIGH_WINDOW_US[1])
@@ -162,10 +176,10 @@ def parse_figures(text, names):
     return found
 
 
-def ph_check_commands(root):
-    """The chopped benches' PH check as pipe commands, over the whole measuring span."""
+def ph_check_commands(root, stop=PH_WINDOW_US[1]):
+    """The chopped benches' PH check as pipe commands, from the first window to `stop` (us)."""
     lines = [line.strip() for line in open(os.path.join(root, PH_CHECK))]
-    start, stop = PH_WINDOW_US
+    start = PH_WINDOW_US[0]
     return [f"set ph_from = {start}u", f"set ph_to = {stop}u",
             f"set ph_periods = {stop - start}"] + [
         line for line in lines if line and not line.startswith("*")]
@@ -194,6 +208,41 @@ def gain_from_averages(out_low, out_high):
     return gain
 
 
+# one transient for the whole search
+
+def segment(index):
+    """Low window, high window and end (us) of the search's measurement `index` (0 the first).
+
+    Later segments start at the level that the one before left and step to the other."""
+    if index == 0:
+        return LOW_WINDOW_US, HIGH_WINDOW_US, STOP_US
+    start = STOP_US + SEGMENT_US * (index - 1)
+    first = (start + CODE_SETTLE_US, start + CODE_SETTLE_US + WINDOW_US)
+    second = (first[1] + INPUT_SETTLE_US, first[1] + INPUT_SETTLE_US + WINDOW_US)
+    if index % 2:
+        return second, first, second[1]
+    return first, second, second[1]
+
+
+def input_pwl():
+    """Vdiff for the whole search: low, high from STEP_AT_US, then one step in each later segment."""
+    points = [(0, VIN_LOW), (STEP_AT_US, VIN_LOW), (STEP_AT_US + 0.1, VIN_HIGH)]
+    level = VIN_HIGH
+    for index in range(1, MEASUREMENT_BUDGET):
+        at = segment(index)[0 if index % 2 == 0 else 1][1]
+        other = VIN_LOW if level == VIN_HIGH else VIN_HIGH
+        points += [(at, level), (at + 0.1, other)]
+        level = other
+    return " ".join(f"{t:g}u {v:g}" for t, v in points)
+
+
+def trim_pin_levels(code, vdd):
+    """TRIM0..TRIM4 for a code, least significant first."""
+    if code not in CODES:
+        raise TrimError(f"code {code} is outside 0 to 31")
+    return [vdd * ((code >> bit) & 1) for bit in range(5)]
+
+
 # ngspice session
 
 def trim_deck(header, netlist, root):
@@ -209,7 +258,7 @@ Vclk clk_s 0 pulse(0 {{vdd}} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {{vdd}})
 Ven chop_en 0 dc {{vdd}}
 Vhold hold_ph 0 dc 0
-Vdiff vdiff 0 pwl(0 {VIN_LOW} {STEP_AT_US}u {VIN_LOW} {STEP_AT_US + 0.1}u {VIN_HIGH})
+Vdiff vdiff 0 pwl({input_pwl()})
 .end
 """
 
@@ -217,8 +266,9 @@ Vdiff vdiff 0 pwl(0 {VIN_LOW} {STEP_AT_US}u {VIN_LOW} {STEP_AT_US + 0.1}u {VIN_H
 class Session:
     """One ngspice process in pipe mode; the circuit and its mismatch draw stay loaded."""
 
-    def __init__(self, deck_path, log_path, ph_check):
-        self.ph_check = ph_check
+    def __init__(self, deck_path, log_path, root):
+        self.root = root
+        self.measured = 0
         self.log = open(log_path, "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -241,19 +291,44 @@ class Session:
             lines.append(line)
         raise TrimError("ngspice ended before answering: see " + self.log.name)
 
-    def gain(self, code, vdd, temp, vcm):
+    def measure(self, code, low, high):
+        """Output averages over the two windows of the run so far, and its PH check up to the later one."""
         text = self.run([
-            f"alterparam code={code}", f"alterparam vdd={vdd}", f"alterparam vcm={vcm}",
-            "reset", f"option temp={temp}",
-            f"tran 5n {STOP_US}u",
-            f"meas tran out_low avg v(out) from={LOW_WINDOW_US[0]}u to={LOW_WINDOW_US[1]}u",
-            f"meas tran out_high avg v(out) from={HIGH_WINDOW_US[0]}u to={HIGH_WINDOW_US[1]}u",
+            f"meas tran out_low avg v(out) from={low[0]}u to={low[1]}u",
+            f"meas tran out_high avg v(out) from={high[0]}u to={high[1]}u",
             'echo "out_low = $&out_low"', 'echo "out_high = $&out_high"'])
         if re.search(r"^\s*(Error|ERROR)\b|failed!", text, re.MULTILINE):
             raise TrimError(f"code {code}: ngspice reported an error, see {self.log.name}")
         figures = parse_figures(text, ["out_low", "out_high"])
-        check_chopping(self.run(self.ph_check + ['echo "ph_chops = $&ph_chops"', "destroy all"]), code)
+        end = max(low[1], high[1])
+        check_chopping(self.run(ph_check_commands(self.root, end) + ['echo "ph_chops = $&ph_chops"']), code)
         return gain_from_averages(figures["out_low"], figures["out_high"])
+
+    def search_gain(self, code):
+        """Gain at the trim point; the first call starts the search's transient, later ones continue it."""
+        index = self.measured
+        if index >= MEASUREMENT_BUDGET:
+            raise TrimError("the search asked for more measurements than its transient holds")
+        low, high, end = segment(index)
+        if index == 0:
+            self.run(["delete all", "destroy all",
+                      f"alterparam code={code}", f"alterparam vdd={TRIM_VDD}",
+                      f"alterparam vcm={TRIM_VCM}", "reset", f"option temp={TRIM_TEMP}",
+                      f"stop when time > {end}u", f"tran {STEP_US} {SEARCH_STOP_US}u"])
+        else:
+            levels = trim_pin_levels(code, TRIM_VDD)
+            self.run([f"alter vt{bit} dc = {level:g}" for bit, level in enumerate(levels)]
+                     + ["delete all", f"stop when time > {end}u", "resume"])
+        self.measured += 1
+        return self.measure(code, low, high)
+
+    def corner_gain(self, code, vdd, temp, vcm):
+        """Gain at one code and the corner's conditions, in a fresh transient from reset."""
+        low, high, end = segment(0)
+        self.run(["delete all", "destroy all",
+                  f"alterparam code={code}", f"alterparam vdd={vdd}", f"alterparam vcm={vcm}",
+                  "reset", f"option temp={temp}", f"tran {STEP_US} {end}u"])
+        return self.measure(code, low, high)
 
     def close(self):
         try:
@@ -294,10 +369,10 @@ def main():
     with open(deck_path, "w") as deck:
         deck.write(trim_deck(header, netlist, root))
 
-    session = Session(deck_path, os.path.join(folder, "trim.log"), ph_check_commands(root))
+    session = Session(deck_path, os.path.join(folder, "trim.log"), root)
     try:
         def measure(code):
-            gain = session.gain(code, TRIM_VDD, TRIM_TEMP, TRIM_VCM)
+            gain = session.search_gain(code)
             print(f"trim code {code}: gain {gain:.5f}", flush=True)
             return gain
 
@@ -305,7 +380,7 @@ def main():
         if at_trim_point(vdd, temp, vcm):
             trimmed = gains[code]
         else:
-            trimmed = session.gain(code, vdd, temp, vcm)
+            trimmed = session.corner_gain(code, vdd, temp, vcm)
     finally:
         session.close()
 

@@ -19,6 +19,10 @@ The setting was chosen on a PH-check deck of the whole circuit (revision 1 with 
 
 The chopped benches now use a 5 ns step limit with trtol=1. The 5 ns limit moved the chopped gain by less than 0.001% against 2 ns. Every revision-1 figure that came from a chopped bench was measured again on revision 2 (see the README's results).
 
+With trtol=1 kept, the chop edges set the time step and the step limit between them only costs run time, so revision 2's chopped benches and the trim search moved to a 50 ns limit, which cut a 33 us offset run from 110 s to 67 s. On the schematic at tt (nominal, the offset bench's deck) the offset read 3.555 uV at 5 ns, 3.541 at 20 ns, 3.560 at 50 ns and 3.595 at 100 ns. Over the ten fixed-seed samples (`signoff sim signoff/thasense.toml offset --samples 10`) the offset at 50 ns was −65.97 to +16.50 uV at tt and −72.31 to −7.15 uV at fast_hot, against −66.0 to +16.5 and −72.4 to −7.2 uV at 5 ns, and PH chopped in all twenty runs (eleven rising edges in each window).
+
+The trim search now takes all its codes from one transient. The first code waits 22 us for the offset loop to settle from reset, and each later code is set on the trim pins while the run is paused, then gets 5 us to settle, a 4 us window, the input step and the other window (16 us in place of a fresh 33 us run). On the schematic at tt over the ten samples the codes were those of the separate runs and the gains agreed within 0.001 %; a two-code search took 90 to 110 s in place of about 250 s.
+
 ## Transconductors
 
 **Tail output resistance shunts R.** A plain W=16 L=4 tail has about 150 kΩ at 0.35 V and 450 kΩ at 0.5 V, and it sits in parallel with R/2. That cut the effective R by 6 to 18% and moved it with common mode (gm_in) and supply (gm_fb), about −0.9% of gain at slow_cold. Longer L did not help, because the tail V_DS sits in the knee of the device. Fix: self-cascode tails (a linear-region bottom device of NBT or PBS units under a wide weak-inversion top device), which give three to four times the output resistance at 0.3 to 0.5 V.
