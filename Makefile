@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 SAMPLES ?= 0
 SIM_OUT := build/sim
 
-.PHONY: all netlist sim trim test unit signoff layout lvs pex model datasheet clean
+.PHONY: all netlist sim crossings trim test unit signoff layout lvs pex model datasheet clean
 
 all: netlist
 
@@ -41,6 +41,30 @@ sim-%:
 	fi; \
 	echo "$*: $$(grep -c '^row .*, met' $$log) rows met, $$(grep -c '^row .*, missed' $$log) missed" \
 		"$$(grep '^row .*, missed' $$log | sed 's/^row \([^,]*\),.*/\1/' | tr '\n' ' ')($$log)"
+
+# make crossings: each block's shortest bench at the crossings of process, supply,
+# temperature and passives (tb/crossings.toml), nominal devices, outside CI. One line
+# per bench and crossing, in order, once all have run; a run with no figure fails.
+CROSS_CONFIG := tb/crossings.toml
+CROSSINGS ?= ss_cold_rc_low ff_hot_1v62_rc_high sf_cold sf_hot fs_cold fs_hot
+CROSS_BENCHES ?= transconductors sum_mirror out_stage fb_div chop_in_ron chop_drv chop_ctrl_tran orl
+CROSS_JOBS ?= 4
+CROSS_OUT := build/crossings
+
+crossings: netlist
+	@rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j $(CROSS_JOBS) \
+		$(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),cross@$(b)@$(c))) > $(CROSS_OUT)/progress.log 2>&1; \
+	status=$$?; \
+	for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
+		cat $(CROSS_OUT)/$$b.$$c.line 2>/dev/null || { printf '%-16s %-20s FAILED, no result\n' $$b $$c; status=1; }; \
+	done; done; \
+	echo "$$(( $$(date +%s) - start )) s with $(CROSS_JOBS) jobs; logs in $(CROSS_OUT)"; \
+	exit $$status
+
+cross@%:
+	@$(PYTHON) tools/crossings.py $(CROSS_CONFIG) $(word 1,$(subst @, ,$*)) $(word 2,$(subst @, ,$*)) $(CROSS_OUT)
 
 trim: netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER_NAME) $(AT) -j $(JOBS)
