@@ -47,7 +47,7 @@ sim-%:
 # per bench and crossing, in order, once all have run; a run with no figure fails.
 CROSS_CONFIG := tb/crossings.toml
 CROSSINGS ?= ss_cold_rc_low ff_hot_1v62_rc_high sf_cold sf_hot fs_cold fs_hot
-CROSS_BENCHES ?= transconductors sum_mirror out_stage fb_div chop_in_ron chop_drv chop_ctrl_tran orl
+CROSS_BENCHES ?= transconductors sum_mirror out_stage fb_div chop_in_ron chop_drv chop_ctrl_tran orl_stop
 CROSS_JOBS ?= 4
 CROSS_OUT := build/crossings
 
