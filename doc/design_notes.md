@@ -228,3 +228,9 @@ The spread halved; what is left at fast_hot is the systematic part, −45 uV at 
 **Scratch samples are not signoff's samples.** signoff runs ngspice in HSPICE compatibility mode ("Compatibility modes selected: hs a"), and that mode changes the kit's mismatch draws for the same seed; a plain `ngspice -b` of a copied run.sp gave another draw (tt sample 2: −55.1 uV against −7.9 uV in the signoff run, and another operating point). A scratch run reproduces a signoff sample only with `set ngbehavior=hsa` in a .spiceinit beside the deck.
 
 **Second equilibrium; the servo is not kept.** In the whole sign-off run with the servo (`signoff run signoff/thasense.toml`, build/full2) the offset row was met at tt (−38.0 to −5.0 uV) and fast_hot (−47.9 to −15.5 uV), but the DC analyses found a second state: at 50 mV of input the operating point put OUT at 1.76 V, the integrator output Z at the rail and W at 0.65 V, where the main loop no longer regulates (nodesets at the working levels did not move it). The held nonlinearity read 29.7% of full scale at tt and fast_hot (0.004% without the servo), the inner-loop bench lost its figures at OUT = 1.3 V, and the orl bench's input search did not settle in two tt samples. A state that a DC sweep reaches is one the circuit can be left in, so the servo was taken out again; the summing mirror and out_stage are as before it. A servo for V_SO − V_B needs a sense that cannot lock when the main loop is out of regulation (for example one that is reset, or held, while OUT is outside its range); that is open.
+
+## Crossings (block benches outside CI)
+
+**Cross corners slower than ss.** In the kit's combined models sf has the slow PMOS and fs the slow NMOS, and sf takes 35% off a PMOS's current where ss takes 14%. At sf, 0 °C and 1.62 V gm_fb's tail leaves saturation far more than at slow_cold: x1/x2 changes by −64% from 1.8 to 1.62 V, against −25%. No fix on the crossing branch; gm_fb's re-sizing has to hold at sf as well as at ss.
+
+**Summing stack short at 1.62 V on every process.** The PMOS cascode drains' capacitance with the top switches open is 71 fF at fast_hot but 140 fF at ff, 100 °C and 1.62 V, and 756 fF at fs, 0 °C, 1.62 V (704 fF at slow_cold): the cascode is in triode whenever the supply is low. No fix on the crossing branch; the re-sized stack has to be checked at 1.62 V at ff and fs.
