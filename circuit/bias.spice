@@ -6,7 +6,7 @@ XMNI IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=8 ad=2.32 as=2.9 pd
 XMNS PBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ half the input diode, 5 uA
 XMPS PBS PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit as defined
 * NBT: cascoded replica of a gm_in tail unit at 5 uA, so the unit runs at the tail's V_DS
-XMPN NBT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
+XMPN NBT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=4 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ fold unit, 5 uA: gm_in follows the fold sources
 XMNC1 NBT NBG TN1 VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds TN1 at NBC
 XMNB1 TN1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ NBT unit
 * PBO: out_stage unit at 5 uA, copied from PBS so that out_stage's input device
@@ -29,10 +29,14 @@ XRN1 NBC RN1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN2 RN1 RN2 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN3 RN2 RN3 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN4 RN3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
-* PBT: a diode at four times the PBS unit's density, whose extra overdrive puts
-* the gm_fb tail's fold units at about V_DSAT + 50 mV. A resistor here moved the
-* wrong way over corners (high at slow_cold, low at fast_hot).
-XMPT PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+* PBT: replica of gm_fb's tail at its own density. The dense diode sets the
+* tail unit's V_SD to its V_DSAT + 60 mV through a unit follower, and the
+* cascode unit below it gives the gate level.
+XMPTS YT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=8 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ two tail units, 10 uA
+XMPTD PTA PTA VDD VDD sky130_fd_pr__pfet_01v8 W=7.5 L=8 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 5.3x the tail unit's density
+XMNTD PTA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
+XMPTF VSS PTA YT YT sky130_fd_pr__pfet_01v8 W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail unit, 5 uA, own n-well
+XMPTC PBT PBT YT VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode unit, 5 uA
 XMNT PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 * NBR: orl sinks of 2.5 uA, each two W=2 L=4 units in series like this diode stack
 XMPNR1 NBR PBS YR1 VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two PBS units in series, 2.5 uA

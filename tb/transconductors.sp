@@ -38,8 +38,8 @@ BNG2 ng2 0 V=v(xgmin.gc2)
 XQNC ns2 ng2 nt2 0 sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 BPT1 pt1 0 V=v(xgmfb.t1)
 BPS1 ps1 0 V=v(xgmfb.s1)
-XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=144 L=4 nf=8 ad=20.88 as=26.1 pd=146.32 ps=182.9
-XQPC ps1 pbt pt1 vdd sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 ad=13.92 as=17.4 pd=100.64 ps=125.8
+XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=8 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9
+XQPC ps1 pbt pt1 vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
 
 * R1 and R2 alone, from node voltages: bench copies of the unit strings across
 * each pair's sources. The tails' conductance then stays in Gm and out of R.
