@@ -21,14 +21,16 @@ XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
 XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1 L=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 uA/sq: V_SG above the cascode's by the fold V_SD
 * NBC: level at which the gm_in tail regulators hold the bottom devices' drains.
-* A cascode replica over 4 R units: NBC at its source is 0.13 V at tt (V_DSAT +
-* 55 mV); its gate NBG biases the cascode of the NBT replica, so that unit runs at NBC.
+* A cascode replica over 5 R units: NBC at its source is 0.16 V at tt (V_DSAT +
+* 85 mV, +50 mV at fast_hot); its gate NBG biases the cascode of the NBT replica,
+* so that unit runs at NBC.
 XMPNC NBG PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
 XMNC2 NBG NBG NBC VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMNC1, body at VSS
 XRN1 NBC RN1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN2 RN1 RN2 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN3 RN2 RN3 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
-XRN4 RN3 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XRN4 RN3 RN4 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
+XRN5 RN4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 * PBT: replica of gm_fb's tail at its own density. The dense diode sets the
 * tail unit's V_SD to its V_DSAT + 60 mV through a unit follower, and the
 * cascode unit below it gives the gate level.

@@ -1,4 +1,4 @@
-* transconductors: degeneration, supply and common-mode tracking and tail headroom of gm_in and gm_fb
+* transconductors: degeneration, supply and common-mode tracking and stack margins of gm_in and gm_fb
 .include circuit/gm_in.spice
 .include circuit/gm_fb.spice
 .include circuit/bias.spice
@@ -28,18 +28,24 @@ VFP dyp fs 0
 VFN dyn fs 0
 Xgmfb vdd yp yn dyp dyn pbs pbt gm_fb
 
-* Saturation voltages from node voltages: bench copies of the tail devices
-* (sizes as in gm_in and gm_fb) see the terminal voltages of gm_in's XN side
-* and gm_fb's YP side, so the figures survive extraction of the blocks.
+* Stack margins from node voltages: bench copies of the pair, tail cascode and
+* tail unit (sizes as in gm_in and gm_fb) see the terminal voltages of gm_in's XN
+* side and gm_fb's YP side, the sides nearest their rails at full scale, so the
+* figures survive extraction of the blocks. Each copy's current must match the
+* branch current that the ammeters and the R copies give.
 BNT2 nt2 0 V=v(xgmin.t2)
 BNS2 ns2 0 V=v(xgmin.s2)
-XQNB nt2 nbt 0 0 sky130_fd_pr__nfet_01v8 W=240 L=4 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 BNG2 ng2 0 V=v(xgmin.gc2)
+XQNB nt2 nbt 0 0 sky130_fd_pr__nfet_01v8 W=240 L=4 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 XQNC ns2 ng2 nt2 0 sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+BND2 nd2 0 V=v(dxn)
+XQNP nd2 xn ns2 ns2 sky130_fd_pr__nfet_01v8 W=48 L=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 BPT1 pt1 0 V=v(xgmfb.t1)
 BPS1 ps1 0 V=v(xgmfb.s1)
 XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=8 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9
 XQPC ps1 pbt pt1 vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
+BPD1 pd1 0 V=v(dyp)
+XQPP pd1 yp ps1 ps1 sky130_fd_pr__pfet_01v8 W=480 L=0.35 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54
 
 * R1 and R2 alone, from node voltages: bench copies of the unit strings across
 * each pair's sources. The tails' conductance then stays in Gm and out of R.
@@ -68,7 +74,7 @@ XRC28 rc28 rb2 vdd sky130_fd_pr__res_high_po_0p69 l=12.7
 
 .control
 set num_threads=1
-save vdd cm ibias xp xn yp yn xgmin.s1 xgmin.s2 xgmin.t2 xgmfb.s1 xgmfb.s2 xgmfb.t1 vip#branch vin#branch vfp#branch vfn#branch vrm1#branch vrm2#branch
+save vdd cm ibias xp xn yp yn dxn dyp xgmin.s1 xgmin.s2 xgmin.t2 xgmin.gc2 xgmfb.s1 xgmfb.s2 xgmfb.t1 vip#branch vin#branch vfp#branch vfn#branch vrm1#branch vrm2#branch
 op
 let vdd_corner = v(vdd)
 let vcm_corner = v(cm)
@@ -249,32 +255,89 @@ else
   echo "x_ratio_drift_1v98_pct = failed"
 end
 
-* gm_in tail headroom at 1.0 V common mode and full scale: XN at the lowest pin, 0.975 V
+* gm_in stack at 1.0 V common mode and full scale: XN at the lowest pin, 0.975 V
 alter VCM dc=1.0
 alter VD dc=25m
 op
 let cm_seen = (v(xp) + v(xn)) / 2
-if abs(cm_seen - 1.0) lt 1m
+let i_pair = i(vin)
+let i_tail = i(vin) + i(vrm1)
+let id_b = @m.xqnb.msky130_fd_pr__nfet_01v8[id]
+let id_c = @m.xqnc.msky130_fd_pr__nfet_01v8[id]
+let id_p = @m.xqnp.msky130_fd_pr__nfet_01v8[id]
+let copies_ok = (abs(id_b / i_tail - 1) lt 0.01) & (abs(id_c / i_tail - 1) lt 0.01) & (abs(id_p / i_pair - 1) lt 0.01)
+if (abs(cm_seen - 1.0) lt 1m) & (i_pair gt 1u) & copies_ok
   let gm_in_tail_vds = v(xgmin.s2)
-  let gm_in_bottom_margin = v(xgmin.t2) - @m.xqnb.msky130_fd_pr__nfet_01v8[vdsat]
-  let gm_in_cascode_margin = v(xgmin.s2) - v(xgmin.t2) - @m.xqnc.msky130_fd_pr__nfet_01v8[vdsat]
-  print gm_in_tail_vds gm_in_bottom_margin gm_in_cascode_margin
+  let gm_in_margin_bottom_mv = (v(xgmin.t2) - @m.xqnb.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let gm_in_margin_cascode_mv = (v(xgmin.s2) - v(xgmin.t2) - @m.xqnc.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  let gm_in_margin_pair_mv = (v(dxn) - v(xgmin.s2) - @m.xqnp.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+  print gm_in_tail_vds gm_in_margin_bottom_mv gm_in_margin_cascode_mv gm_in_margin_pair_mv
 else
   echo "gm_in_tail_vds = failed"
+  echo "gm_in_margin_bottom_mv = failed"
+  echo "gm_in_margin_cascode_mv = failed"
+  echo "gm_in_margin_pair_mv = failed"
 end
 
-* gm_fb source node at full scale: FB 0.35 V (OUT 1.3 V), VREFS 0.30 V
+* gm_fb stack with FB at full scale (0.35 V, OUT 1.3 V) and at the bottom
+* (0.295 V, OUT 0.2 V), VREFS 0.30 V. The source node is given at full scale;
+* each margin is the smaller of the two.
 alter VCM dc=$vcm_corner
-alter VRS dc=0.325
-op
-let fb_seen = v(yp)
-if abs(fb_seen - 0.35) lt 1m
-  let gm_fb_source = v(xgmfb.s1)
-  let gm_fb_bottom_margin = v(vdd) - v(xgmfb.t1) - abs(@m.xqpb.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_cascode_margin = v(xgmfb.t1) - v(xgmfb.s1) - abs(@m.xqpc.msky130_fd_pr__pfet_01v8[vdsat])
-  print gm_fb_source gm_fb_bottom_margin gm_fb_cascode_margin
+set fb_ok = 1
+set k = 0
+foreach rs_level 0.325 0.3
+  if $k = 0
+    alter VD dc=25m
+  else
+    alter VD dc=-5m
+  end
+  alter VRS dc=$rs_level
+  op
+  let fb_want = 0.35
+  if $k = 1
+    let fb_want = 0.295
+  end
+  let i_pair = i(vfp)
+  let i_tail = i(vfp) + i(vrm2)
+  let id_b = @m.xqpb.msky130_fd_pr__pfet_01v8[id]
+  let id_c = @m.xqpc.msky130_fd_pr__pfet_01v8[id]
+  let id_p = @m.xqpp.msky130_fd_pr__pfet_01v8[id]
+  let copies_ok = (abs(id_b / i_tail - 1) lt 0.01) & (abs(id_c / i_tail - 1) lt 0.01) & (abs(id_p / i_pair - 1) lt 0.01)
+  let fb_seen_ok = (abs(v(yp) - fb_want) lt 1m) & (i_pair gt 1u) & copies_ok
+  if fb_seen_ok
+    let mb = (v(vdd) - v(xgmfb.t1) - abs(@m.xqpb.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+    let mc = (v(xgmfb.t1) - v(xgmfb.s1) - abs(@m.xqpc.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+    let mp = (v(xgmfb.s1) - v(dyp) - abs(@m.xqpp.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+    if $k = 0
+      let source = v(xgmfb.s1)
+      set gm_fb_source = "$&source"
+      set mb_min = "$&mb"
+      set mc_min = "$&mc"
+      set mp_min = "$&mp"
+    else
+      let mb_min = min(mb, $mb_min)
+      let mc_min = min(mc, $mc_min)
+      let mp_min = min(mp, $mp_min)
+      set mb_min = "$&mb_min"
+      set mc_min = "$&mc_min"
+      set mp_min = "$&mp_min"
+    end
+  else
+    set fb_ok = 0
+  end
+  let kk = $k + 1
+  set k = "$&kk"
+end
+if $fb_ok = 1
+  echo "gm_fb_source = $gm_fb_source"
+  echo "gm_fb_margin_bottom_mv = $mb_min"
+  echo "gm_fb_margin_cascode_mv = $mc_min"
+  echo "gm_fb_margin_pair_mv = $mp_min"
 else
   echo "gm_fb_source = failed"
+  echo "gm_fb_margin_bottom_mv = failed"
+  echo "gm_fb_margin_cascode_mv = failed"
+  echo "gm_fb_margin_pair_mv = failed"
 end
 alter VRS dc=0.3
 alter VD dc=0

@@ -90,3 +90,100 @@ def test_no_figure_when_x_is_undefined(kit, tmp_path):
     assert figures.get("x_ratio_drift_1v62_pct") == "failed"
     assert figures.get("x_ratio_drift_1v98_pct") == "failed"
     assert figures.get("x_ratio_drift_trim_pct") == "failed"
+
+
+def run_real(tmp_path, name, deck_body, temp=27, vdd=1.62, vcm=1.15):
+    header = [
+        f"* transconductors bench on the real blocks: {name}",
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+    ]
+    header += [f".include {KIT / model}" for model in MODELS]
+    header += [f".temp {temp}", f".param vdd={vdd} vcm={vcm}"]
+    body = [re.sub(r"^\.include\s+(circuit/\S+)", lambda m: f".include {ROOT / m.group(1)}", line)
+            for line in deck_body]
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("\n".join(header + body) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=300)
+    figures = {}
+    for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE):
+        figures[key] = value
+    return figures
+
+
+def bench_body(replace=None):
+    text = (ROOT / "tb" / "transconductors.sp").read_text()
+    if replace:
+        old, new = replace
+        assert old in text, old
+        text = text.replace(old, new)
+    return text.splitlines()[1:]
+
+
+# V_DS - V_DSAT read on the blocks' own devices, which the bench may not use
+# because an extracted netlist renames them
+PROBE = """
+.control
+set num_threads=1
+alter VCM dc=1.0
+alter VD dc=25m
+op
+let in_b = @m.xgmin.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xgmin.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
+let in_c = @m.xgmin.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xgmin.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+let in_p = @m.xgmin.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xgmin.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+print in_b in_c in_p
+alter VCM dc=1.15
+foreach level 1 2
+  if $level = 1
+    alter VRS dc=0.325
+    alter VD dc=25m
+  else
+    alter VRS dc=0.3
+    alter VD dc=-5m
+  end
+  op
+  let fb_b = abs(@m.xgmfb.xmb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgmfb.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+  let fb_c = abs(@m.xgmfb.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgmfb.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+  let fb_p = abs(@m.xgmfb.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgmfb.xm1.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "fb_b_$level = $&fb_b"
+  echo "fb_c_$level = $&fb_c"
+  echo "fb_p_$level = $&fb_p"
+end
+.endc
+.end
+"""
+
+
+def probe_body():
+    lines = bench_body()
+    return lines[:lines.index(".control")] + PROBE.splitlines()
+
+
+def test_stack_margins_are_those_of_the_block_devices(kit, tmp_path):
+    figures = run_real(tmp_path, "bench", bench_body())
+    truth = run_real(tmp_path, "probe", probe_body())
+    for side, name in (("b", "bottom"), ("c", "cascode"), ("p", "pair")):
+        expected = number(truth, f"in_{side}") * 1e3
+        assert number(figures, f"gm_in_margin_{name}_mv") == pytest.approx(expected, abs=1.0)
+        expected = min(number(truth, f"fb_{side}_1"), number(truth, f"fb_{side}_2")) * 1e3
+        assert number(figures, f"gm_fb_margin_{name}_mv") == pytest.approx(expected, abs=1.0)
+    # the tightest devices at 1.62 V sit in the tens of mV, not at zero or at the rail
+    assert 20 < number(figures, "gm_fb_margin_bottom_mv") < 200
+
+
+@pytest.mark.parametrize("old, new, figure", [
+    ("XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=320", "XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=640",
+     "gm_fb_margin_bottom_mv"),
+    ("XQPP pd1 yp ps1 ps1", "XQPP ps1 yp pd1 pd1", "gm_fb_margin_pair_mv"),
+    ("XQNC ns2 ng2 nt2 0 sky130_fd_pr__nfet_01v8 W=30", "XQNC ns2 ng2 nt2 0 sky130_fd_pr__nfet_01v8 W=60",
+     "gm_in_margin_cascode_mv"),
+])
+def test_no_margin_from_a_copy_that_misses_the_branch_current(kit, tmp_path, old, new, figure):
+    figures = run_real(tmp_path, "wrong_copy", bench_body((old, new)))
+    assert figures.get(figure) == "failed"
+
+
+def test_no_margin_without_transistor_stacks(kit, tmp_path):
+    figures = run_bench(tmp_path)
+    for name in ("gm_in_margin_bottom_mv", "gm_fb_margin_bottom_mv", "gm_fb_margin_pair_mv"):
+        assert figures.get(name) == "failed"
