@@ -228,3 +228,57 @@ The spread halved; what is left at fast_hot is the systematic part, −45 uV at 
 **Scratch samples are not signoff's samples.** signoff runs ngspice in HSPICE compatibility mode ("Compatibility modes selected: hs a"), and that mode changes the kit's mismatch draws for the same seed; a plain `ngspice -b` of a copied run.sp gave another draw (tt sample 2: −55.1 uV against −7.9 uV in the signoff run, and another operating point). A scratch run reproduces a signoff sample only with `set ngbehavior=hsa` in a .spiceinit beside the deck.
 
 **Second equilibrium; the servo is not kept.** In the whole sign-off run with the servo (`signoff run signoff/thasense.toml`, build/full2) the offset row was met at tt (−38.0 to −5.0 uV) and fast_hot (−47.9 to −15.5 uV), but the DC analyses found a second state: at 50 mV of input the operating point put OUT at 1.76 V, the integrator output Z at the rail and W at 0.65 V, where the main loop no longer regulates (nodesets at the working levels did not move it). The held nonlinearity read 29.7% of full scale at tt and fast_hot (0.004% without the servo), the inner-loop bench lost its figures at OUT = 1.3 V, and the orl bench's input search did not settle in two tt samples. A state that a DC sweep reaches is one the circuit can be left in, so the servo was taken out again; the summing mirror and out_stage are as before it. A servo for V_SO − V_B needs a sense that cannot lock when the main loop is out of regulation (for example one that is reset, or held, while OUT is outside its range); that is open.
+
+## Transconductor stacks at slow_cold and 1.62 V (gm_fb, gm_in, bias PBT, NBT, NBC)
+
+The starting point, from `signoff sim` of the transconductors bench: x1/x2 moved −24.7% at slow_cold from 1.8 to 1.62 V and −25.6% from the trim point, because gm_fb's tail cascode had no V_SD left (cascode margin −16 mV at full scale), and gm_fb's source node sat at 1.322 V. Scratch figures below are plain ngspice runs of small decks with the kit's corner files; the rest are `signoff sim` of the transconductors bench.
+
+**The pair cannot reach 1.25 V and keep x2.** gm_fb's source at full scale is FB (0.35 V) plus the pair's V_SG at ss, 0 °C and 41 uA, so the row needs V_SG ≤ 0.90 V. Scratch runs with ideal 40 uA tails at the pair's sources, x1 from the real gm_in:
+
+| pair | V_SG, ss 0 °C | x2, ff 27 °C | x1/x2, ss 27 → 0 °C | x1/x2, ff 27 → 100 °C |
+|---|---|---|---|---|
+| W=240 L=0.35 (before) | 0.977 V | 12.0 | −2.0% | −0.7% |
+| W=480 L=0.35 | 0.940 V | 12.0 | −1.3% | −3.8% |
+| W=960 L=0.35 | 0.902 V | 12.0 | +0.1% | −7.3% |
+| W=240 L=0.25 | 0.906 V | 8.9 | −0.8% | −3.8% |
+| W=240 L=0.2 | 0.862 V | 8.9 | −1.4% | −0.5% |
+
+Short pairs reach the level, but their drain-induced barrier lowering puts a g_ds of about 0.3 to 0.5/V across R2/2, and x2 falls below 10 at fast_hot. With W=240 L=0.2 in the block the bench gave gm·R of 8.1 at fast_hot and a ratio of 1.35 (degeneration rows missed). Wide pairs at L=0.35 have a gm/I that hardly falls above 27 °C in these models (16.8/V at 27 °C, 15.8/V at 100 °C for W=960 at ff), while gm_in's falls about 12%, so x1/x2 drops 4 to 7% at 100 °C. Taken: W=480 L=0.35, which leaves the tail 0.33 V at slow_cold and full scale. The source-level row stays open at 1.289 V.
+
+**Tail currents that drift apart.** gm_in's tail followed a PBS unit (L=2) through NBT and gm_fb's followed fold units (L=4), and that ratio moved with temperature: x1/x2 −3.1% at ff 100 °C for the old pair. Fix: NBT is fed from a fold unit, so gm_in's current also follows the fold sources (which out_stage's input path copies), and gm_fb's tail is made of L=8 units, whose current falls slightly against the fold unit's as the chip warms and offsets the wide pair's flat gm/I. Scratch, W=480 pair: −2.1% at ss 0 °C and −1.8% at ff 100 °C with L=8 units, against −1.1% and −4.1% with fold units. In the bench the drift from the trim point at fast_hot is −1.40% (−2.84% before).
+
+**PBT from a replica.** The bottom unit's V_DSAT is set by PBS's overdrive (0.149 V at ss, 0 °C, 0.174 V at ff, 100 °C) and does not fall with width or length. PBT now comes from two tail units feeding node YT, a follower of tail-unit size whose gate sits a dense diode (the tail unit at 5.3 times its density) below VDD, and a cascode unit at the tail cascode's density from YT to PBT at 5 uA. The tail unit's V_SD is then the two diodes' V_SG difference, 0.20 to 0.26 V, and the bottom margin is 52 to 90 mV at every corner, 0 to 100 °C and 1.62 to 1.98 V. The sink of the dense diode has 30 mV of margin at slow_cold and carries 4.7 uA instead of 5 uA, which moves the level by about 1 mV.
+
+**The cascode: conductance against drain capacitance.** With about 0.13 V for the cascode at slow_cold and full scale, the tail's output conductance at the x operating point is 160 nS at 1.62 V and 70 nS at 1.8 V (scratch, ss, 0 °C). It sits across R2/2, so x2 moves by (1 + x)·Δg·R/2, about 5%. A larger cascode lowers the conductance but loads the source node, which leads the chopped Gm. Each attempt in the block and bench (x drift at slow_cold, stack margins at slow_cold and full scale, chopped-path lead τ_fb):
+
+| cascode | x1/x2, 1.8 → 1.62 V, slow_cold | bottom / cascode margin | τ_fb tt / slow_cold (ns) |
+|---|---|---|---|
+| W=96 L=1 with the old stack | −24.7% | 45 / −16 mV | 1.34 / 4.67 |
+| W=96 L=0.25 | −9.8% | 39 / 68 mV | 1.29 / 2.29 |
+| W=96 L=0.5 | −6.7% | 49 / 44 mV | 0.77 / 1.95 |
+| W=192 L=0.5 (taken) | −4.7% | 52 / 60 mV | 1.56 / 2.96 |
+| W=256 L=0.75 | −3.9% | 54 / 57 mV | 2.07 / 4.09 |
+| W=384 L=1 | −3.3% | 56 / 58 mV | 3.15 / 6.37 |
+
+τ_fb moves with the cascode's operating point too: 2.09 ns at ss, 27 °C and 1.8 V against 2.96 ns at slow_cold for W=192, 3.97 against 6.37 ns for W=384, so the large cascodes trade 0.1% of gain drift from x for 0.4 to 1% from the lag. W=192 L=0.5 keeps τ_fb below its old value at slow_cold (2.96 against 4.67 ns) and a little above it at tt (1.56 against 1.34 ns). The supply row at slow_cold stays open. Meeting it needs Δg below about 40 nS between 1.62 and 1.8 V, which two devices in 0.33 V with a 0.149 V V_DSAT below them do not give; more room means a lower pair V_SG, which the tracking at 100 °C does not allow.
+
+**gm_in's bottom margin at fast_hot.** NBC over four R units put the bottom drains at V_DSAT + 25 mV at ff and 100 °C, because R falls 14% there while V_DSAT rises. Fix: five units (NBC 0.16 V at tt), which gives 54 to 105 mV on the bottom device and 78 to 169 mV on the cascode over the corners and 0 to 100 °C at 1.0 V common mode, and keeps 0.321 V of tail V_DS at slow_cold.
+
+**Stack margins from node voltages.** The bench reads each margin from a copy of the device (same W, L and nf) whose terminals follow the block's node voltages through ideal sources, and gives no figure unless the copy's current matches the branch current (drain ammeter plus the R copy's current) within 1%. The short tests compare the figures with V_DS − V_DSAT of the blocks' own devices (within 1 mV), and check that a copy of twice the width, a copy with drain and source swapped, or stand-in blocks without transistors give no figure.
+
+**Results.** `signoff sim signoff/thasense.toml transconductors --corner tt,slow_cold,fast_hot`, stack rows also at 0, 27 and 100 °C and 1.62 and 1.98 V:
+
+| row (limit) | before | now |
+|---|---|---|
+| x_ratio_supply_low (±2%) | −3.99 / −24.7 / −1.15% (tt / slow_cold / fast_hot) | −1.56 / −4.68 / −0.88% |
+| x_ratio_supply_high (±2%) | +0.67 / +1.12 / +0.56% | +0.56 / +0.95 / +0.47% |
+| x_ratio_tracking (±2%) | 0.00 / −25.6 / −2.84% | 0.00 / −7.13 / −1.40% |
+| gm_fb_source_level (≤ 1.25 V) | 1.246 / 1.322 / 1.076 V | 1.209 / 1.289 / 1.032 V |
+| degeneration gm·R, input / feedback (≥ 10) | 11.0 / 11.0 at fast_hot | 11.0 / 11.2 at fast_hot |
+| degeneration match (0.9 to 1.1) | 0.999 to 1.029 | 0.988 to 1.014 |
+| gm_fb stack, bottom / cascode / pair (≥ 50 mV) | no row | 51.7 / 59.5 / 664 mV worst |
+| gm_in stack, bottom / cascode / pair (≥ 50 mV) | no row (bottom 24.7 mV at fast_hot) | 54.5 / 78.5 / 878 mV worst |
+| gm_in tail V_DS at 1.0 V (≥ 0.3 V) | 0.321 V | 0.321 V |
+| τ_in / τ_fb at tt (no row) | 1.07 / 1.34 ns | 1.05 / 1.56 ns |
+
+Whole circuit, same sizes: power 0.850 mW at tt (0.830 mW before, the PBT replica's 10 uA); chopped gain error at the middle code +1.43% at tt and −2.33% at slow_cold (+1.33% and −5.71% before, with the summing stack unchanged), PH chopping in every run; input noise at 1 MHz 410.9 nV/√Hz at tt against 407.4 before (the L=8 tail adds about 13 nV/√Hz and the fold-fed NBT takes off about 10).
