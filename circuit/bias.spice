@@ -7,7 +7,7 @@ XMNS PBS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9
 XMPS PBS PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit as defined
 * NBT: cascoded replica of a gm_in tail unit at 5 uA, so the unit runs at the tail's V_DS
 XMPN NBT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=4 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ fold unit, 5 uA: gm_in follows the fold sources
-XMNC1 NBT NBG TN1 VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds TN1 at NBC
+XMNC1 NBT NBG TN1 VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ NBT unit: holds TN1 at NBC
 XMNB1 TN1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ NBT unit
 * PBO: out_stage unit at 5 uA, copied from PBS so that out_stage's input device
 * follows M1's current (fold sources and gm_fb tails are PBS copies) in every
@@ -21,11 +21,12 @@ XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
 XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1 L=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 uA/sq: V_SG above the cascode's by the fold V_SD
 * NBC: level at which the gm_in tail regulators hold the bottom devices' drains.
-* A cascode replica over 5 R units: NBC at its source is 0.16 V at tt (V_DSAT +
-* 85 mV, +50 mV at fast_hot); its gate NBG biases the cascode of the NBT replica,
-* so that unit runs at NBC.
+* An NBT unit follows a diode at 11 times its density, so NBC is the NBT unit's
+* V_DSAT + 70 mV whatever the corner; R only sets the follower's current. NBG
+* also biases the cascode of the NBT replica, so that unit runs at NBC.
 XMPNC NBG PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PBS unit, 5 uA
-XMNC2 NBG NBG NBC VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMNC1, body at VSS
+XMND NBG NBG VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=4 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NBT unit at 11x density, 5 uA
+XMNC2 VDD NBG NBC VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ NBT unit, body at VSS as XMNC1; 5 uA into R
 XRN1 NBC RN1 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN2 RN1 RN2 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN3 RN2 RN3 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
