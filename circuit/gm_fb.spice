@@ -8,9 +8,9 @@ XM2 DYN YN S2 S2 sky130_fd_pr__pfet_01v8 W=480 L=0.35 nf=24 ad=69.6 as=75.4 pd=4
 * cascoded tail sources, 40 uA each: 8 tail units on PBS under a low-density cascode.
 * The L=8 unit's current falls against the fold unit's (gm_in's NBT feed) as it
 * warms, which offsets the wide pair's flat gm/I above 27 C.
-XMB1 T1 PBS VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=8 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9 $ 8 tail units; V_SD set by the PBT replica
+XMB1 T1 PBS VDD VDD sky130_fd_pr__pfet_01v8 W=312 L=8 nf=8 ad=45.24 as=56.55 pd=314.3 ps=392.9 $ 8 tail units; V_SD set by the PBT replica
 XMC1 S1 PBT T1 VDD sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9 $ 0.1 uA/sq; short for little drain charge at S
-XMB2 T2 PBS VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=8 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9 $ as XMB1
+XMB2 T2 PBS VDD VDD sky130_fd_pr__pfet_01v8 W=312 L=8 nf=8 ad=45.24 as=56.55 pd=314.3 ps=392.9 $ as XMB1
 XMC2 S2 PBT T2 VDD sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9 $ as XMC1
 
 * R2 = 8 units, identical to R1. Drawn over an n-well at VDD (no VSS pin here).

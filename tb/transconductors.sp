@@ -42,7 +42,7 @@ BND2 nd2 0 V=v(dxn)
 XQNP nd2 xn ns2 ns2 sky130_fd_pr__nfet_01v8 W=48 L=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 BPT1 pt1 0 V=v(xgmfb.t1)
 BPS1 ps1 0 V=v(xgmfb.s1)
-XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=8 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9
+XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=312 L=8 nf=8 ad=45.24 as=56.55 pd=314.3 ps=392.9
 XQPC ps1 pbt pt1 vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
 BPD1 pd1 0 V=v(dyp)
 XQPP pd1 yp ps1 ps1 sky130_fd_pr__pfet_01v8 W=480 L=0.35 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54

@@ -172,7 +172,7 @@ def test_stack_margins_are_those_of_the_block_devices(kit, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, figure", [
-    ("XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=320", "XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=640",
+    ("XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=312", "XQPB pt1 pbs vdd vdd sky130_fd_pr__pfet_01v8 W=624",
      "gm_fb_margin_bottom_mv"),
     ("XQPP pd1 yp ps1 ps1", "XQPP ps1 yp pd1 pd1", "gm_fb_margin_pair_mv"),
     ("XQNC ns2 ng2 nt2 0 sky130_fd_pr__nfet_01v8 W=30", "XQNC ns2 ng2 nt2 0 sky130_fd_pr__nfet_01v8 W=60",
