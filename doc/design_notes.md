@@ -245,7 +245,7 @@ The starting point, from `signoff sim` of the transconductors bench: x1/x2 moved
 
 Short pairs reach the level, but their drain-induced barrier lowering puts a g_ds of about 0.3 to 0.5/V across R2/2, and x2 falls below 10 at fast_hot. With W=240 L=0.2 in the block the bench gave gm·R of 8.1 at fast_hot and a ratio of 1.35 (degeneration rows missed). Wide pairs at L=0.35 have a gm/I that hardly falls above 27 °C in these models (16.8/V at 27 °C, 15.8/V at 100 °C for W=960 at ff), while gm_in's falls about 12%, so x1/x2 drops 4 to 7% at 100 °C. Taken: W=480 L=0.35, which leaves the tail 0.33 V at slow_cold and full scale. The source-level row stays open at 1.289 V.
 
-**Tail currents that drift apart.** gm_in's tail followed a PBS unit (L=2) through NBT and gm_fb's followed fold units (L=4), and that ratio moved with temperature: x1/x2 −3.1% at ff 100 °C for the old pair. Fix: NBT is fed from a fold unit, so gm_in's current also follows the fold sources (which out_stage's input path copies), and gm_fb's tail is made of L=8 units, whose current falls slightly against the fold unit's as the chip warms and offsets the wide pair's flat gm/I. Scratch, W=480 pair: −2.1% at ss 0 °C and −1.8% at ff 100 °C with L=8 units, against −1.1% and −4.1% with fold units. In the bench the drift from the trim point at fast_hot is −1.51% (−2.84% before).
+**Tail currents that drift apart.** gm_in's tail followed a PBS unit (L=2) through NBT and gm_fb's followed fold units (L=4), and that ratio moved with temperature: x1/x2 −3.1% at ff 100 °C for the old pair. Fix: NBT is fed from a fold unit, so gm_in's current also follows the fold sources (which out_stage's input path copies), and gm_fb's tail is made of L=8 units, whose current falls slightly against the fold unit's as the chip warms and offsets the wide pair's flat gm/I. Scratch, W=480 pair: −2.1% at ss 0 °C and −1.8% at ff 100 °C with L=8 units, against −1.1% and −4.1% with fold units. In the bench the drift from the trim point at fast_hot is −1.72% (−2.84% before).
 
 **PBT from a replica.** The bottom unit's V_DSAT is set by PBS's overdrive (0.149 V at ss, 0 °C, 0.174 V at ff, 100 °C) and does not fall with width or length. PBT now comes from two tail units feeding node YT, a follower of tail-unit size whose gate sits a dense diode (the tail unit at 5.3 times its density) below VDD, and a cascode unit at the tail cascode's density from YT to PBT at 5 uA. The tail unit's V_SD is then the two diodes' V_SG difference, 0.20 to 0.26 V, and the bottom margin is 52 to 90 mV at every corner, 0 to 100 °C and 1.62 to 1.98 V. The sink of the dense diode has 30 mV of margin at slow_cold and carries 4.7 uA instead of 5 uA, which moves the level by about 1 mV.
 
@@ -264,21 +264,23 @@ Short pairs reach the level, but their drain-induced barrier lowering puts a g_d
 
 **gm_in's bottom margin at fast_hot.** NBC was the source of a diode over four R units, 5 uA × 26 kΩ, which put the bottom drains at V_DSAT + 25 mV at ff and 100 °C, where R is 14% low and V_DSAT high. Five units gave 54.5 mV there but 45.5 mV at ss, 100 °C with low resistors (scratch crossing runs), because I·R does not follow V_DSAT. Fix: NBC is the source of an NBT unit whose gate sits on a diode at eleven times the unit's density, and the R string only sets that follower's current. Over ss, sf, fs, ff and tt, 0 to 100 °C and both resistor corners (scratch, 1.62 V, 1.0 V common mode) the bottom margin is 67 to 81 mV and the cascode margin 97 to 164 mV; the NBT replica's cascode is now an NBT unit too, so that unit still runs at NBC.
 
+**Tail current against the fold sources.** M1's current is the fold current less gm_in's plus gm_fb's, and out_stage's input path copies a fold unit, so any change of the tail currents at tt moves V_SO − V_B and the chopped offset. With W=40 L=8 units gm_fb's tail carried 39.7 uA at tt instead of 38.7 uA, and the nominal offset went from −30.4 to −42.6 uV (`signoff sim` offset, tt, no mismatch). Fix: W=39 units (38.75 uA, offset −28.1 uV). Their current still differs from a fold unit's by about +1.6% at ss, 0 °C and −3.5% at ff, 100 °C, which is what keeps x1/x2 at 100 °C; that is about −0.3 and +0.5 mV of V_SO − V_B at those corners. Two tail units (9.75 uA) now feed the PBT replica's follower with 4.75 uA, which moved about 7 mV of the tail's room from the cascode to the bottom unit (58.7 and 54.2 mV at slow_cold) and took x1/x2's drift at 1.62 V from −4.70 to −4.15%.
+
 **Stack margins from node voltages.** The bench reads each margin from a copy of the device (same W, L and nf) whose terminals follow the block's node voltages through ideal sources, and gives no figure unless the copy's current matches the branch current (drain ammeter plus the R copy's current) within 1%. The short tests compare the figures with V_DS − V_DSAT of the blocks' own devices (within 1 mV), and check that a copy of twice the width, a copy with drain and source swapped, or stand-in blocks without transistors give no figure.
 
 **Results.** `signoff sim signoff/thasense.toml transconductors --corner tt,slow_cold,fast_hot`, stack rows also at 0, 27 and 100 °C and 1.62 and 1.98 V:
 
 | row (limit) | before | now |
 |---|---|---|
-| x_ratio_supply_low (±2%) | −3.99 / −24.7 / −1.15% (tt / slow_cold / fast_hot) | −1.57 / −4.70 / −0.90% |
-| x_ratio_supply_high (±2%) | +0.67 / +1.12 / +0.56% | +0.58 / +0.96 / +0.48% |
-| x_ratio_tracking (±2%) | 0.00 / −25.6 / −2.84% | 0.00 / −7.12 / −1.51% |
-| gm_fb_source_level (≤ 1.25 V) | 1.246 / 1.322 / 1.076 V | 1.209 / 1.289 / 1.032 V |
-| degeneration gm·R, input / feedback (≥ 10) | 11.0 / 11.0 at fast_hot | 11.0 / 11.2 at fast_hot |
-| degeneration match (0.9 to 1.1) | 0.999 to 1.029 | 0.987 to 1.014 |
-| gm_fb stack, bottom / cascode / pair (≥ 50 mV) | no row | 51.7 / 59.5 / 664 mV worst |
+| x_ratio_supply_low (±2%) | −3.99 / −24.7 / −1.15% (tt / slow_cold / fast_hot) | −1.38 / −4.15 / −0.85% |
+| x_ratio_supply_high (±2%) | +0.67 / +1.12 / +0.56% | +0.50 / +0.80 / +0.46% |
+| x_ratio_tracking (±2%) | 0.00 / −25.6 / −2.84% | 0.00 / −6.44 / −1.72% |
+| gm_fb_source_level (≤ 1.25 V) | 1.246 / 1.322 / 1.076 V | 1.208 / 1.288 / 1.030 V |
+| degeneration gm·R, input / feedback (≥ 10) | 11.0 / 11.0 at fast_hot | 11.0 / 11.0 at fast_hot |
+| degeneration match (0.9 to 1.1) | 0.999 to 1.029 | 1.005 to 1.031 |
+| gm_fb stack, bottom / cascode / pair (≥ 50 mV) | no row | 58.7 / 54.2 / 662 mV worst |
 | gm_in stack, bottom / cascode / pair (≥ 50 mV) | no row (bottom 24.7 mV at fast_hot) | 70.0 / 106 / 878 mV worst |
 | gm_in tail V_DS at 1.0 V (≥ 0.3 V) | 0.321 V | 0.321 V |
-| τ_in / τ_fb at tt (no row) | 1.07 / 1.34 ns | 1.05 / 1.56 ns |
+| τ_in / τ_fb at tt (no row) | 1.07 / 1.34 ns | 1.05 / 1.52 ns |
 
 Whole circuit, same sizes: power 0.850 mW at tt (0.830 mW before, the PBT replica's 10 uA); chopped gain error at the middle code +1.43% at tt and −2.33% at slow_cold (+1.33% and −5.71% before, with the summing stack unchanged), PH chopping in every run; input noise at 1 MHz 410.9 nV/√Hz at tt against 407.4 before (the L=8 tail adds about 13 nV/√Hz and the fold-fed NBT takes off about 10).
