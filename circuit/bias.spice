@@ -33,12 +33,12 @@ XRN3 RN2 RN3 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN4 RN3 RN4 VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 XRN5 RN4 VSS VSS sky130_fd_pr__res_high_po_0p69 l=12.7
 * PBT: replica of gm_fb's tail at its own density. The dense diode sets the
-* tail unit's V_SD to its V_DSAT + 60 mV through a unit follower, and the
+* tail unit's V_SD to its V_DSAT + 60 to 100 mV through a unit follower, and the
 * cascode unit below it gives the gate level.
 XMPTS YT PBS VDD VDD sky130_fd_pr__pfet_01v8 W=78 L=8 nf=2 ad=11.31 as=22.62 pd=78.58 ps=157.2 $ two tail units, 10 uA
 XMPTD PTA PTA VDD VDD sky130_fd_pr__pfet_01v8 W=7.3 L=8 nf=1 ad=2.117 as=2.117 pd=15.18 ps=15.18 $ 5.3x the tail unit's density
 XMNTD PTA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
-XMPTF VSS PTA YT YT sky130_fd_pr__pfet_01v8 W=39 L=8 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ tail unit, 5 uA, own n-well
+XMPTF VSS PTA YT YT sky130_fd_pr__pfet_01v8 W=39 L=8 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ tail unit, about 5 uA, own n-well
 XMPTC PBT PBT YT VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode unit, 5 uA
 XMNT PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 * NBR: orl sinks of 2.5 uA, each two W=2 L=4 units in series like this diode stack
