@@ -283,4 +283,4 @@ Short pairs reach the level, but their drain-induced barrier lowering puts a g_d
 | gm_in tail V_DS at 1.0 V (≥ 0.3 V) | 0.321 V | 0.321 V |
 | τ_in / τ_fb at tt (no row) | 1.07 / 1.34 ns | 1.05 / 1.52 ns |
 
-Whole circuit, same sizes (`signoff sim`, PH chopping in every run): power 0.855 mW at tt (0.830 mW before; the two replicas add 10 uA); chopped gain error at the middle code +1.60% at tt and −2.14% at slow_cold (+1.33% and −5.71% before, with the summing stack unchanged); chopped offset at tt −48.8 to +16.6 uV over the 10 samples (−66.0 to +16.5 uV before) and −13.7 uV at fast_hot on nominal devices (−42.8 uV before), because gm_in's current now follows the fold units as out_stage's input path does; input noise at 1 MHz 408.2 nV/√Hz at tt against 407.4 before; start-up at slow_cold within 3 us.
+Whole circuit, same sizes (`signoff sim`, PH chopping in every run): power 0.855 mW at tt (0.830 mW before; the two replicas add 10 uA); chopped gain error at the middle code +1.60% at tt and −2.14% at slow_cold (+1.33% and −5.71% before, with the summing stack unchanged); chopped offset over the 10 samples −48.8 to +16.6 uV at tt (−66.0 to +16.5 uV before) and −29.6 to +21.8 uV at fast_hot (−72.4 to −7.2 uV before; −13.7 against −42.8 uV on nominal devices), because gm_in's current now follows the fold units as out_stage's input path does; CMRR on nominal devices 86.2 dB at tt and 79.4 dB at slow_cold (79.6 dB before); input noise at 1 MHz 408.2 nV/√Hz at tt against 407.4 before; start-up at slow_cold within 3 us.
