@@ -247,9 +247,9 @@ Short pairs reach the level, but their drain-induced barrier lowering puts a g_d
 
 **Tail currents that drift apart.** gm_in's tail followed a PBS unit (L=2) through NBT and gm_fb's followed fold units (L=4), and that ratio moved with temperature: x1/x2 −3.1% at ff 100 °C for the old pair. Fix: NBT is fed from a fold unit, so gm_in's current also follows the fold sources (which out_stage's input path copies), and gm_fb's tail is made of L=8 units, whose current falls slightly against the fold unit's as the chip warms and offsets the wide pair's flat gm/I. Scratch, W=480 pair: −2.1% at ss 0 °C and −1.8% at ff 100 °C with L=8 units, against −1.1% and −4.1% with fold units. In the bench the drift from the trim point at fast_hot is −1.72% (−2.84% before).
 
-**PBT from a replica.** The bottom unit's V_DSAT is set by PBS's overdrive (0.149 V at ss, 0 °C, 0.174 V at ff, 100 °C) and does not fall with width or length. PBT now comes from two tail units feeding node YT, a follower of tail-unit size whose gate sits a dense diode (the tail unit at 5.3 times its density) below VDD, and a cascode unit at the tail cascode's density from YT to PBT at 5 uA. The tail unit's V_SD is then the two diodes' V_SG difference, 0.20 to 0.26 V, and the bottom margin is 52 to 90 mV at every corner, 0 to 100 °C and 1.62 to 1.98 V. The sink of the dense diode has 30 mV of margin at slow_cold and carries 4.7 uA instead of 5 uA, which moves the level by about 1 mV.
+**PBT from a replica.** The bottom unit's V_DSAT is set by PBS's overdrive (0.149 V at ss, 0 °C, 0.174 V at ff, 100 °C) and does not fall with width or length. PBT now comes from two tail units feeding node YT, a follower of tail-unit size whose gate sits a dense diode (the tail unit at 5.3 times its density) below VDD, and a cascode unit at the tail cascode's density from YT to PBT at 5 uA. The tail unit's V_SD is then the two diodes' V_SG difference, 0.20 to 0.26 V, and the bottom margin is 59 to 100 mV at every corner, 0 to 100 °C and 1.62 to 1.98 V. The sink of the dense diode has 30 mV of margin at slow_cold and carries 4.7 uA instead of 5 uA, which moves the level by about 1 mV.
 
-**The cascode: conductance against drain capacitance.** With about 0.13 V for the cascode at slow_cold and full scale, the tail's output conductance at the x operating point is 160 nS at 1.62 V and 70 nS at 1.8 V (scratch, ss, 0 °C). It sits across R2/2, so x2 moves by (1 + x)·Δg·R/2, about 5%. A larger cascode lowers the conductance but loads the source node, which leads the chopped Gm. Each attempt in the block and bench (x drift at slow_cold, stack margins at slow_cold and full scale, chopped-path lead τ_fb):
+**The cascode: conductance against drain capacitance.** With about 0.13 V for the cascode at slow_cold and full scale, the tail's output conductance at the x operating point is 160 nS at 1.62 V and 70 nS at 1.8 V (scratch, ss, 0 °C). It sits across R2/2, so x2 moves by (1 + x)·Δg·R/2, about 5%. A larger cascode lowers the conductance but loads the source node, which leads the chopped Gm. Each attempt in the block and bench, with W=40 tail units (x drift at slow_cold, stack margins at slow_cold and full scale, chopped-path lead τ_fb):
 
 | cascode | x1/x2, 1.8 → 1.62 V, slow_cold | bottom / cascode margin | τ_fb tt / slow_cold (ns) |
 |---|---|---|---|
