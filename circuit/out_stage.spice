@@ -10,7 +10,7 @@ XC VDD VSS SO OUT PBO N N out_stage_core
 * input device: a copy of M1 at its current, so SO rests at V_B. Its current
 * is set by the bias (7 N-sink currents), not by the load, so V_GS stays put over
 * the output range.
-XMA SA SO VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ a copy of M1 at M1's current
+XMA SA SO VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96 $ a copy of M1 at M1's current
 XMAC SD NB SA SA sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=104.9 ps=125.8 $ holds MA's V_DS near V_X
 XMPD SD SD VDD VDD sky130_fd_pr__pfet_01v8 W=112 L=2 nf=7 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 7 fingers: MA carries 7 N-sink currents, M1's 70 uA
 XMPM N SD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one MPD finger

@@ -1,17 +1,24 @@
 * sum_mirror: self-biased NMOS cascode summing mirror, replica composite, bottom output chopper
-* 34 uA in each summing branch, 74 uA in M1 and M2
+* 34 uA in each summing branch, 74 uA in M1 and M2 (28 and 68 uA at slow_cold)
 .subckt sum_mirror VDD VSS G GR SO EL ER OA OAB OB OBB
 
-* composite input device; M6 in its own p-well at A (no body effect in V_G), M5 in a p-well at B
-* M6 in two halves (the models have no bin for W=1200); 0.01 uA/sq, so M5
-* takes more of V_G - V_B and V_X rises 50 mV at the same V_G
+* composite input device; M6 in its own p-well at A (no body effect in V_G), M5 in a p-well at B.
+* M5 is held in the linear region: at 1/3 of M6's W/L its V_DS is about
+* U_T (23 to 32 mV, 0.6 of its V_DSAT), and V_G - V_B is M5's V_GS in weak
+* inversion. M6 in two halves (the models have no bin for W=1200).
 XM6 G G A A sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ short L: lowest V_GS per fF
 XM6B G G A A sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ second half of M6
-XM5 A G B B sky130_fd_pr__nfet_01v8 W=34 L=1.05 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ 6x the first area: its V_T moves V_G - V_B
+XM5 A G B B sky130_fd_pr__nfet_01v8 W=1200 L=0.5 nf=60 ad=174 as=179.8 pd=1234.8 ps=1275.96 $ W/L 2400: linear, V_DS5/V_DSAT5 0.6
 
-* cascodes, own p-wells at their sources; gm_fb's currents enter the sources
-XM3 D3 A EL EL sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12 $ 0.14 uA/sq; W sets most of C_d
-XM4 D4 A ER ER sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12 $ matches M3
+* cascodes, own p-wells at their sources; gm_fb's currents enter the sources.
+* With M5 linear, V_X = V_GS1 + V_DS5 - V_GS3 needs M3 at a low density, so
+* M3 is wide and a narrow device on G (M3C, in M3's well) stacks over it.
+* M3C's drain is the switched node, so C_d stays small; V_Y is V_G less
+* M3C's V_GS, about 0.35 V above X.
+XM3 Y3 A EL EL sky130_fd_pr__nfet_01v8 W=480 L=0.5 nf=48 ad=69.6 as=72.5 pd=507.84 ps=529 $ 0.03 uA/sq: V_GS3 40 mV below W=120
+XM3C D3 G Y3 EL sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ 5.6 uA/sq: drops V_G to V_Y
+XM4 Y4 A ER ER sky130_fd_pr__nfet_01v8 W=480 L=0.5 nf=48 ad=69.6 as=72.5 pd=507.84 ps=529 $ matches M3
+XM4C D4 G Y4 ER sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches M3C
 
 * bottom output chopper at the cascode drains, NMOS only (nodes near 0.65 V)
 XSA3 D3 OA B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ 1 kOhm at slow_cold, 34 mV off M3's V_DS; W=8 doubled the charge per transition
@@ -20,13 +27,13 @@ XSB3 D3 OB SO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.5
 XSB4 D4 OB B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * mirror devices, 74 uA each; unit finger W=5 L=1
-XM1 EL B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 0.8 uA/sq; L=1: longer L gains no g_ds, costs B pole
-XM2 ER B VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ matches M1
+XM1 EL B VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96 $ 1.5 uA/sq: V_X - V_DSAT1 above 70 mV with M5 linear
+XM2 ER B VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96 $ matches M1
 
 * replica composite GR to SO, wells as M6, M5
 XM6R GR GR AR AR sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ as M6, GR rests at V_G
 XM6RB GR GR AR AR sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ second half of M6R
-XM5R AR GR SO SO sky130_fd_pr__nfet_01v8 W=34 L=1.05 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ as M5
+XM5R AR GR SO SO sky130_fd_pr__nfet_01v8 W=1200 L=0.5 nf=60 ad=174 as=179.8 pd=1234.8 ps=1275.96 $ as M5
 
 * G and GR hold still while the top switches trade channel charge; the
 * composites' exponential V-I otherwise rectifies the swing into about 1 fC

@@ -7,16 +7,16 @@ XMFL DL PBS VDD VDD sky130_fd_pr__pfet_01v8 W=234 L=4 nf=13 ad=36.54 as=36.54 pd
 XMFR DR PBS VDD VDD sky130_fd_pr__pfet_01v8 W=234 L=4 nf=13 ad=36.54 as=36.54 pd=254.3 ps=254.3 $ matches XMFL
 
 * cascodes, body at VDD (g_mb adds to g_s)
-XMCL CL PBC DL VDD sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=8 ad=20.88 as=26.1 pd=148.64 ps=185.8 $ 0.12 uA/sq; W sets most of C_d
-XMCR CR PBC DR VDD sky130_fd_pr__pfet_01v8 W=144 L=0.5 nf=8 ad=20.88 as=26.1 pd=148.64 ps=185.8 $ matches XMCL
+XMCL CL PBC DL VDD sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 0.15 uA/sq; W sets most of C_d, 127 fF at slow_cold with W=144
+XMCR CR PBC DR VDD sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ matches XMCL
 
 * top output chopper, PMOS only: near V_G the NMOS of a gate has no drive.
 * Each node meets one switch turning off and a matched one turning on at every
 * transition, so their gate charges cancel there.
-XSAL CL OAB G VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 0.6 kOhm at slow_cold, 20 mV at 34 uA
-XSAR CR OAB GR VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XSBL CL OBB GR VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XSBR CR OBB G VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XSAL CL OAB G VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 19 mV at ss, 100 C, 1.98 V (body effect), 12 mV at slow_cold
+XSAR CR OAB GR VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XSBL CL OBB GR VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XSBR CR OBB G VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 Cw_DL DL VDD 10f $ wire estimate
 Cw_DR DR VDD 10f $ wire estimate
