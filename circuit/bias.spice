@@ -16,11 +16,11 @@ XMPQ PBQ PBS VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=4 nf=1 ad=5.22 as=5.22 pd=36
 XMNQ PBQ PBQ VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for a 0.3% match
 XMNO PBO PBQ VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMNQ
 XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=4 nf=1 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ PBO unit: 0.31 uA/sq, load saturates at 0.2 V; area for out_stage's current match
-* PBC: fold replica in triode under a dense cascode replica; fold V_SD at V_DSAT + 53 to
-* 69 mV over corners, temperature and supply, and the supply change lands on the cascode
+* PBC: fold replica in triode under a dense cascode replica; fold V_SD at V_DSAT + 52 to
+* 67 mV over corners, temperature and supply, and the supply change lands on the cascode
 XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
-XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 4.7 uA/sq: V_SG above the cascode's by the fold V_SD
+XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.7 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 5.6 uA/sq: V_SG above the cascode's by the fold V_SD
 * NBC: level at which the gm_in tail regulators hold the bottom devices' drains.
 * A cascode replica over 4 R units: NBC at its source is 0.13 V at tt (V_DSAT +
 * 55 mV); its gate NBG biases the cascode of the NBT replica, so that unit runs at NBC.

@@ -7,8 +7,8 @@ XMFL DL PBS VDD VDD sky130_fd_pr__pfet_01v8 W=234 L=4 nf=13 ad=36.54 as=36.54 pd
 XMFR DR PBS VDD VDD sky130_fd_pr__pfet_01v8 W=234 L=4 nf=13 ad=36.54 as=36.54 pd=254.3 ps=254.3 $ matches XMFL
 
 * cascodes, body at VDD (g_mb adds to g_s)
-XMCL CL PBC DL VDD sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 0.15 uA/sq; W sets most of C_d, 127 fF at slow_cold with W=144
-XMCR CR PBC DR VDD sky130_fd_pr__pfet_01v8 W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ matches XMCL
+XMCL CL PBC DL VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92 pd=74.16 ps=98.88 $ 0.2 uA/sq; W sets most of C_d (127 fF at slow_cold with W=144)
+XMCR CR PBC DR VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92 pd=74.16 ps=98.88 $ matches XMCL
 
 * top output chopper, PMOS only: near V_G the NMOS of a gate has no drive.
 * Each node meets one switch turning off and a matched one turning on at every
