@@ -5,10 +5,11 @@
 * composite input device; M6 in its own p-well at A (no body effect in V_G), M5 in a p-well at B.
 * M5 is held in the linear region: at 1/3 of M6's W/L its V_DS is about
 * U_T (23 to 32 mV, 0.6 of its V_DSAT), and V_G - V_B is M5's V_GS in weak
-* inversion. M6 in two halves (the models have no bin for W=1200).
+* inversion. M6 and M5 in two halves each (the models have no bin for W=1200).
 XM6 G G A A sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ short L: lowest V_GS per fF
 XM6B G G A A sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ second half of M6
-XM5 A G B B sky130_fd_pr__nfet_01v8 W=1200 L=0.5 nf=60 ad=174 as=179.8 pd=1234.8 ps=1275.96 $ W/L 2400: linear, V_DS5/V_DSAT5 0.6
+XM5 A G B B sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=30 ad=87 as=89.9 pd=617.4 ps=638.56 $ with XM5B W/L 2400: linear, V_DS5/V_DSAT5 0.6
+XM5B A G B B sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=30 ad=87 as=89.9 pd=617.4 ps=638.56 $ second half of M5
 
 * cascodes, own p-wells at their sources; gm_fb's currents enter the sources.
 * With M5 linear, V_X = V_GS1 + V_DS5 - V_GS3 needs M3 at a low density, so
@@ -33,7 +34,8 @@ XM2 ER B VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 p
 * replica composite GR to SO, wells as M6, M5
 XM6R GR GR AR AR sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ as M6, GR rests at V_G
 XM6RB GR GR AR AR sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ second half of M6R
-XM5R AR GR SO SO sky130_fd_pr__nfet_01v8 W=1200 L=0.5 nf=60 ad=174 as=179.8 pd=1234.8 ps=1275.96 $ as M5
+XM5R AR GR SO SO sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=30 ad=87 as=89.9 pd=617.4 ps=638.56 $ as M5
+XM5RB AR GR SO SO sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=30 ad=87 as=89.9 pd=617.4 ps=638.56 $ second half of M5R
 
 * G and GR hold still while the top switches trade channel charge; the
 * composites' exponential V-I otherwise rectifies the swing into about 1 fC

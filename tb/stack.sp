@@ -40,8 +40,9 @@ CSH som 0 1
 * Bench copies of sum_mirror's devices. Each terminal follows the block's node
 * through an ideal source, so the copy sits at the device's operating point
 * and its model reports V_DSAT; nothing is read from inside the block but node
-* voltages, which survive extraction. Each copy's current is checked against
-* the branch current that the device carries.
+* voltages, which survive extraction. M6 and M5 are copied as one of their two
+* halves. Each copy's current is checked against the branch current that the
+* device carries.
 BQG qg 0 V=v(g)
 BQGR qgr 0 V=v(gr)
 BQA qa 0 V=v(xm.a)
@@ -55,7 +56,7 @@ BQY4 qy4 0 V=v(xm.y4)
 BQD3 qd3 0 V=v(xm.d3)
 BQD4 qd4 0 V=v(xm.d4)
 XQM6 qg qg qa qa sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
-XQM5 qa qg qb qb sky130_fd_pr__nfet_01v8 W=1200 L=0.5 nf=60 ad=174 as=179.8 pd=1234.8 ps=1275.96
+XQM5 qa qg qb qb sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=30 ad=87 as=89.9 pd=617.4 ps=638.56
 XQM3 qy3 qa qx1 qx1 sky130_fd_pr__nfet_01v8 W=480 L=0.5 nf=48 ad=69.6 as=72.5 pd=507.84 ps=529
 XQM3C qd3 qg qy3 qx1 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XQM4 qy4 qa qx2 qx2 sky130_fd_pr__nfet_01v8 W=480 L=0.5 nf=48 ad=69.6 as=72.5 pd=507.84 ps=529
@@ -63,7 +64,7 @@ XQM4C qd4 qg qy4 qx2 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=1
 XQM1 qx1 qb 0 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96
 XQM2 qx2 qb 0 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96
 XQM6R qgr qgr qar qar sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
-XQM5R qar qgr qso qso sky130_fd_pr__nfet_01v8 W=1200 L=0.5 nf=60 ad=174 as=179.8 pd=1234.8 ps=1275.96
+XQM5R qar qgr qso qso sky130_fd_pr__nfet_01v8 W=600 L=0.5 nf=30 ad=87 as=89.9 pd=617.4 ps=638.56
 
 .control
 set num_threads=1
@@ -115,7 +116,7 @@ while ph lt 2
 
   * copies' currents against their branches (%)
   let e6 = abs(@m.xqm6.msky130_fd_pr__nfet_01v8[id]*2/ig - 1)
-  let e5 = abs(@m.xqm5.msky130_fd_pr__nfet_01v8[id]/ig - 1)
+  let e5 = abs(@m.xqm5.msky130_fd_pr__nfet_01v8[id]*2/ig - 1)
   let e3 = abs(@m.xqm3.msky130_fd_pr__nfet_01v8[id]/i3 - 1)
   let e3c = abs(@m.xqm3c.msky130_fd_pr__nfet_01v8[id]/i3 - 1)
   let e4 = abs(@m.xqm4.msky130_fd_pr__nfet_01v8[id]/i4 - 1)
@@ -123,7 +124,7 @@ while ph lt 2
   let e1 = abs(@m.xqm1.msky130_fd_pr__nfet_01v8[id]/i1 - 1)
   let e2 = abs(@m.xqm2.msky130_fd_pr__nfet_01v8[id]/i2 - 1)
   let e6r = abs(@m.xqm6r.msky130_fd_pr__nfet_01v8[id]*2/igr - 1)
-  let e5r = abs(@m.xqm5r.msky130_fd_pr__nfet_01v8[id]/igr - 1)
+  let e5r = abs(@m.xqm5r.msky130_fd_pr__nfet_01v8[id]*2/igr - 1)
   let l_cur = 100*max(max(max(e6, e5), max(e3, e3c)), max(max(e4, e4c), max(max(e1, e2), max(e6r, e5r))))
 
   * V_DS - V_DSAT of each device (mV), the worst of each group
