@@ -129,11 +129,10 @@ let v_so_b_mv = (v_so - v_b)*1000
 let v_ds5_mv = (v_a - v_b)*1000
 let v_sd_fold = v_vdd - v_dl
 let v_sd_casc = v_dl - v_cl
-let m1_vds_vdsat = v_x1 - @m.xm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let fold_vds_vdsat = v_sd_fold - abs(@m.xs.xmfl.msky130_fd_pr__pfet_01v8[vdsat])
 let casc_vds_vdsat = v_sd_casc - abs(@m.xs.xmcl.msky130_fd_pr__pfet_01v8[vdsat])
 let i_supply_ua = -i_vdd*1e6
-foreach f v_vdd v_g v_gr v_b v_a v_so v_x1 v_x2 v_dl v_dr v_out v_pbc v_pbo v_pbs v_nbt v_ibias v_gr_g_mv v_so_b_mv v_ds5_mv v_sd_fold v_sd_casc m1_vds_vdsat fold_vds_vdsat casc_vds_vdsat i_supply_ua
+foreach f v_vdd v_g v_gr v_b v_a v_so v_x1 v_x2 v_dl v_dr v_out v_pbc v_pbo v_pbs v_nbt v_ibias v_gr_g_mv v_so_b_mv v_ds5_mv v_sd_fold v_sd_casc fold_vds_vdsat casc_vds_vdsat i_supply_ua
   let tmp = $f
   if tmp > -1e29
     echo "$f = $&tmp"

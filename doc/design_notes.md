@@ -228,3 +228,53 @@ The spread halved; what is left at fast_hot is the systematic part, −45 uV at 
 **Scratch samples are not signoff's samples.** signoff runs ngspice in HSPICE compatibility mode ("Compatibility modes selected: hs a"), and that mode changes the kit's mismatch draws for the same seed; a plain `ngspice -b` of a copied run.sp gave another draw (tt sample 2: −55.1 uV against −7.9 uV in the signoff run, and another operating point). A scratch run reproduces a signoff sample only with `set ngbehavior=hsa` in a .spiceinit beside the deck.
 
 **Second equilibrium; the servo is not kept.** In the whole sign-off run with the servo (`signoff run signoff/thasense.toml`, build/full2) the offset row was met at tt (−38.0 to −5.0 uV) and fast_hot (−47.9 to −15.5 uV), but the DC analyses found a second state: at 50 mV of input the operating point put OUT at 1.76 V, the integrator output Z at the rail and W at 0.65 V, where the main loop no longer regulates (nodesets at the working levels did not move it). The held nonlinearity read 29.7% of full scale at tt and fast_hot (0.004% without the servo), the inner-loop bench lost its figures at OUT = 1.3 V, and the orl bench's input search did not settle in two tt samples. A state that a DC sweep reaches is one the circuit can be left in, so the servo was taken out again; the summing mirror and out_stage are as before it. A servo for V_SO − V_B needs a sense that cannot lock when the main loop is out of regulation (for example one that is reset, or held, while OUT is outside its range); that is open.
+
+## Summing stack at the slow corner (sum_src, sum_mirror, out_stage input, bias PBC)
+
+At slow_cold the PMOS cascode of sum_src sat in triode (V_SD 31 mV against V_DSAT 86 mV) and M5 was saturated (V_DS5 154 mV, 1.8 times V_DSAT5). V_G was 1.352 V, and the fold source, the cascode and the switch need about 0.36 V below VDD. With M5 in the linear region the composite's drop V_G − V_B is M5's V_GS, so V_G = V_GS1 + V_GS5 falls. But V_X = V_GS1 + V_DS5 − V_GS3 falls by the same V_DS5, and M1 then has no margin. Three sizings were simulated (scratch operating points of the sum_mirror bench's circuit with ideal transconductor currents at tt, ss and ff, 0, 27 and 100 °C, 1.62 and 1.98 V; the figures are at ss, 0 °C, 1.62 V unless named).
+
+| attempt | change | result |
+|---|---|---|
+| 1 | M5 and M5R at W=1200 L=0.5 (W/L 2400 against M6's 3430) | V_DS5/V_DSAT5 0.59, V_G 1.228 V, but V_X 0.090 V: M1 margin 5 to 11 mV at every condition |
+| 2 | as 1, M1, M2 and MA at W=45 L=0.5 (the shorter L has a higher V_T at the same density), 11 fold units, PBC diode W=2 | every margin ≥ 50 mV at all 18 conditions (M1 53, fold 67, cascode 91 mV), but M1's drain conductance at V_X = 0.13 V took 11% of the feedback current: xfer_fb 0.889, xfer_in/xfer_fb 1.093 at slow_cold and 1.100 at tt, beyond the trim range. C_d 107 fF, charge +0.82 fC. M1 at L = 0.6, 0.75 or 1 gave the same trade: ε_X 6 to 12% wherever M1 had 50 mV |
+| 3 | as 1, M3 and M4 at W=480 under a narrow stacked device M3C, M4C (W=10 L=0.5, gate on G, in M3's p-well), M1, M2, MA at W=50 L=1, top cascodes W=72, top switches W=20, PBC diode W=1.25 | every margin ≥ 50 mV at all 18 conditions, M5 linear, xfer_in/xfer_fb 1.0089 at slow_cold and 1.0117 at tt (1.0129 before) |
+
+**Why the stacked device.** V_X needs M3 at a low current density, and C_d on M3's drain (the switched node) kept M3 at W=120. M3C carries the same current at 5.6 uA/sq with its gate on G, so its source Y sits about 0.35 V above X. M3 is now four times wider (V_GS3 40 mV lower, so V_X rises 40 mV at the same V_G), and the switched node sees only M3C's drain: C_d on D3 and D4 fell from 86 to 25 fF and the charge per transition from −0.41 to +0.06 fC at slow_cold. Y is between the choppers and its time constant is common to both paths (the in-path and the feedback path both pass M4 on the output side). M3C in M3's p-well (body at X) raises its V_T, which keeps M3C saturated at ff, 100 °C, where V_G is lowest.
+
+**C_d of the PMOS cascode drain at slow_cold.** With the cascode saturated but 60 to 70 mV from its edge, the drain-source capacitance of the channel still counts: W=144 gave 127 fF at slow_cold (84 fF at tt), W=96 gave 106 fF, W=72 gives 95 fF. The cascode's V_SG rises with its density and moves DL, so PBC's diode was retuned with each width (W=1.9, 1.5, 1.25) to hold the fold source at V_DSAT + 52 mV at slow_cold.
+
+**Top switches.** The PMOS switches drop most at ss, 100 °C, 1.98 V, where the body effect at VDD is largest and V_G is low: 23.6 mV at W=16, 19.1 mV at W=20.
+
+**Results.** `signoff sim signoff/thasense.toml stack --corner slow_cold,tt,fast_hot` (the stack bench, 18 conditions at each corner, nominal devices):
+
+| figure | worst | where | limit |
+|---|---|---|---|
+| fold source V_SD − V_DSAT | 52.5 mV | slow_cold, 0 °C, 1.62 V | ≥ 50 |
+| PMOS cascode | 57.6 mV | slow_cold, 0 °C, 1.62 V | ≥ 50 |
+| top switch drop | 19.1 mV | slow_cold, 100 °C, 1.98 V | ≤ 20 |
+| M6 | 334 mV | fast_hot, 100 °C | ≥ 50 |
+| M3, M3C, M4, M4C | 79.5 mV | fast_hot, 100 °C, 1.62 V | ≥ 50 |
+| M1, M2 | 73.5 mV | slow_cold, 0 °C, 1.98 V | ≥ 50 |
+| replica composite | 334 mV | fast_hot, 100 °C | ≥ 50 |
+| MA, MAC | 64.8 mV | slow_cold, 0 °C, 1.62 V | ≥ 50 |
+| V_DS5/V_DSAT5 (M5, M5R) | 0.61 | fast_hot, 100 °C | ≤ 0.7 |
+| eps_X − eps_DL drift from 27 °C, 1.8 V | −0.28% | slow_cold, 0 °C, 1.62 V | ±0.3 |
+| xfer_fb drift | +0.29% | fast_hot, 100 °C, 1.98 V | ±0.3 |
+| xfer_in drift | −0.46% (6 of 54 runs outside) | slow_cold, 0 °C, 1.62 V | ±0.3, missed |
+
+The losses themselves are 2.7 to 3.5% at DR (eps_DL) and 3.9 to 4.3% at X2 (eps_X); the gain sees (1 − eps_DL)/(1 − eps_X), so they were made alike and their difference drifts by −0.28 to +0.11%. eps_DL is mostly the fold source's drain conductance, which is steep 50 mV above its V_DSAT: it moves 0.4% with supply at 0 °C although the fold V_SD moves only 3 mV. More fold margin would steady it, but the cascode has only 7.6 mV to give at slow_cold. The stack bench checks its own figures: every bench copy carries its branch current within 0.002%, (1 − eps_DL)/(1 − eps_X) agrees with the differential xfer_in/xfer_fb within 0.0002%, and the reference run repeated with 1% larger sources reads +1.000%.
+
+The sum_mirror bench (`signoff sim signoff/thasense.toml sum_mirror out_stage inner_loop --corner slow_cold,tt,fast_hot`, nominal devices), before and after:
+
+| figure | slow_cold before | slow_cold after | tt after | fast_hot after |
+|---|---|---|---|---|
+| C_d on CL, CR (fF) | 704 | 94.9 | 56.8 | 48.6 |
+| C_d on D3, D4 (fF) | 86 | 25.0 | 25.7 | 28.2 |
+| charge per transition (fC) | −0.41 | +0.06 | +0.03 | +0.05 |
+| xfer_fb, xfer_in | 0.971, 0.967 | 0.957, 0.965 | 0.958, 0.969 | 0.961, 0.973 |
+| tau at DL, DR (ns) | 3.9 | 1.23 | 1.02 (0.84 before) | 0.92 |
+| tau at X (ns) | 0.10 | 0.78 | 0.83 (0.13 before) | 0.99 |
+| R_SO (MΩ), first-stage loop gain (dB) | 0.13, 71 | 1.85, 93 | 6.9, 104 | 9.5, 104 |
+| V_SO − V_B, V_GR − V_G (mV) | +0.31, +0.30 | −0.10, −0.10 | +0.10, +0.10 | +0.32, +0.32 |
+
+The wide M3 puts its source junction on X, so tau at X rose from 0.13 to 0.8 to 1.0 ns, and the lower fold V_SD raised tau at DL at tt from 0.84 to 1.02 ns; both sit at the 1 ns line of the plan's lag budget. out_stage keeps 79 to 83 dB of gain and an input shift of −0.12 mV, the inner loop 68.7° to 75.8° of margin, and the main loop 84.9° to 86.7° of margin with 86 to 91 dB of loop gain (`signoff sim ... stability`). Power at tt is 0.828 mW.
