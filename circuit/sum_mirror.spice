@@ -3,7 +3,7 @@
 .subckt sum_mirror VDD VSS G GR SO EL ER OA OAB OB OBB
 
 * composite input device; M6 in its own p-well at A (no body effect in V_G), M5 in a p-well at B.
-* M5 is held in the linear region: at 1/3 of M6's W/L its V_DS is about
+* M5 is held in the linear region: at 0.7 of M6's W/L its V_DS is about
 * U_T (23 to 32 mV, 0.6 of its V_DSAT), and V_G - V_B is M5's V_GS in weak
 * inversion. M6 and M5 in two halves each (the models have no bin for W=1200).
 XM6 G G A A sky130_fd_pr__nfet_01v8 W=600 L=0.35 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28 $ short L: lowest V_GS per fF
@@ -22,7 +22,7 @@ XM4 Y4 A ER ER sky130_fd_pr__nfet_01v8 W=480 L=0.5 nf=48 ad=69.6 as=72.5 pd=507.
 XM4C D4 G Y4 ER sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches M3C
 
 * bottom output chopper at the cascode drains, NMOS only (nodes near 0.65 V)
-XSA3 D3 OA B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ 1 kOhm at slow_cold, 34 mV off M3's V_DS; W=8 doubled the charge per transition
+XSA3 D3 OA B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ 1 kOhm at slow_cold, 34 mV off M3C's V_DS; W=8 doubled the charge per transition
 XSA4 D4 OA SO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XSB3 D3 OB SO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XSB4 D4 OB B VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
