@@ -278,3 +278,18 @@ The sum_mirror bench (`signoff sim signoff/thasense.toml sum_mirror out_stage in
 | V_SO − V_B, V_GR − V_G (mV) | +0.31, +0.30 | −0.10, −0.10 | +0.10, +0.10 | +0.32, +0.32 |
 
 The wide M3 puts its source junction on X, so tau at X rose from 0.13 to 0.8 to 1.0 ns, and the lower fold V_SD raised tau at DL at tt from 0.84 to 1.02 ns; both sit at the 1 ns line of the plan's lag budget. out_stage keeps 79 to 83 dB of gain and an input shift of −0.12 mV, the inner loop 68.7° to 75.8° of margin, and the main loop 84.9° to 86.7° of margin with 86 to 91 dB of loop gain (`signoff sim ... stability`). Power at tt is 0.828 mW.
+
+**Whole circuit.** `signoff sim signoff/thasense.toml function stability power --corner tt,slow_cold,fast_hot`, `linearity --corner slow_cold` and `offset --corner tt,fast_hot --samples 10`, schematic, PH chopping in every chopped run:
+
+| row | before | after |
+|---|---|---|
+| function, slow_cold (±5%) | −5.71% | −3.36% (+1.48% at 1.98 V) |
+| function_typical, tt (±2%) | +1.35% | +1.60% (+0.64% at 1.62 V, +1.79% at 1.98 V) |
+| function, fast_hot | | +1.87% (+1.49% at 1.62 V) |
+| nonlinearity, slow_cold, phase A and B (≤ 0.1% of full scale) | 0.49% | 0.495%, both phases |
+| phase margin and loop gain | | 86.7°, 86.1 dB at slow_cold; 85.9°, 88.8 dB at tt; 84.9°, 90.6 dB at fast_hot |
+| power, tt (≤ 1.0 mW) | 0.830 mW | 0.828 mW |
+| chopped offset, tt, 10 samples (±50 uV) | −66.0 to +16.5 uV | −64.3 to +1.5 uV, mean −29.0, σ 19.9, 1 outside |
+| chopped offset, fast_hot, 10 samples | −72.4 to −7.2 uV | −67.6 to −18.5 uV, mean −40.5, σ 14.7, 2 outside |
+
+The middle-code gain at tt rose 0.25% although xfer_in/xfer_fb fell from 1.0129 to 1.0117: the mirror's in-path and feedback-path delays are now closer (5.2 and 4.6 ns against 4.5 and 1.9 ns), so the chopped-path lag takes less of the in-path. What is left at slow_cold is not in the summing stack. Its xfer_in/xfer_fb moves only 0.3% from 1.62 to 1.98 V there, while the gain moves 4.8%; the transconductors bench at slow_cold (`signoff sim ... transconductors --corner slow_cold`) gives x1/x2 −24.7% from 1.8 to 1.62 V and gm_fb's source node at 1.32 V at full scale, so gm_fb's tail runs out of headroom at 1.62 V. The held nonlinearity at slow_cold did not move with the stack (0.49% before and after, the same in both phases) and has not been traced.
