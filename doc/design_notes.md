@@ -294,6 +294,6 @@ The wide M3 puts its source junction on X, so tau at X rose from 0.13 to 0.8 to 
 
 The middle-code gain at tt rose 0.25% although xfer_in/xfer_fb fell from 1.0129 to 1.0117: the mirror's in-path and feedback-path delays are now closer (5.2 and 4.6 ns against 4.5 and 1.9 ns), so the chopped-path lag takes less of the in-path. What is left at slow_cold is not in the summing stack. Its xfer_in/xfer_fb moves only 0.3% from 1.62 to 1.98 V there, while the gain moves 4.8%; the transconductors bench at slow_cold (`signoff sim ... transconductors --corner slow_cold`) gives x1/x2 −24.7% from 1.8 to 1.62 V and gm_fb's source node at 1.32 V at full scale, so gm_fb's tail runs out of headroom at 1.62 V. The held nonlinearity at slow_cold did not move with the stack (0.49% before and after, the same in both phases) and has not been traced.
 
-**Trimmed gain at slow_cold.** `signoff sim signoff/thasense.toml trim --corner slow_cold --at temp=0` (trim at 27 °C and 1.8 V on ss, then 0 °C and 1.62 V): −4.59% on nominal devices (code 13) and −4.20 to −5.67% over ten samples (codes 10 to 15), against −6.9% before and ±1% in the specification. The stack's own share of the move from the trim point is small (eps_X − eps_DL −0.28%, and about 0.1% from the change of the mirror's delays), so the row stays missed for the reason above, the feedback transconductor at 1.62 V.
+**Trimmed gain at slow_cold.** `signoff sim signoff/thasense.toml trim --corner slow_cold --at temp=0` (trim at 27 °C and 1.8 V on ss, then 0 °C and 1.62 V): −4.59% on nominal devices (code 13) and −4.20 to −5.67% over ten samples (codes 10 to 15), against −6.9% before and ±1% in the specification. At 0 °C and 1.98 V the same trim gives +0.19% (nominal devices). The stack's own share of the move from the trim point is small (eps_X − eps_DL −0.28%, and about 0.1% from the change of the mirror's delays), so the row stays missed for the reason above, the feedback transconductor at 1.62 V.
 
 **Still open in these blocks.** xfer_in drifts −0.46% at slow_cold, 0 °C, 1.62 V and +0.39% at 100 °C, 1.98 V (row ±0.3%). It is eps_DL, the fold source's conductance at DL; 9 mV more fold margin (PBC diode W=1.1) only took it to −0.41% and left the cascode at 47.7 mV. The static transfer rows (0.999 to 1.001) are missed as before (xfer_fb 0.957 to 0.961, xfer_in 0.965 to 0.973); their drift is what the gain sees. tau at DL (1.02 ns at tt, 1.23 ns at slow_cold) is above the 1 ns line.
