@@ -14,7 +14,7 @@ AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 TRANSISTOR_BENCHES := function offset cmrr linearity bandwidth power stability startup \
 	ripple noise orl transconductors sum_mirror out_stage chop_in_ron chop_drv fb_div chop_ctrl_tran \
-	orl_stop orl_cm orl_noreset inner_loop
+	orl_stop orl_cm orl_noreset inner_loop stack
 JOBS ?= $(shell nproc)
 SAMPLES ?= 0
 SIM_OUT := build/sim
