@@ -19,7 +19,7 @@ The setting was chosen on a PH-check deck of the whole circuit (revision 1 with 
 
 The chopped benches now use a 5 ns step limit with trtol=1. The 5 ns limit moved the chopped gain by less than 0.001% against 2 ns. Every revision-1 figure that came from a chopped bench was measured again on revision 2 (see the README's results).
 
-With trtol=1 kept, the chop edges set the time step and the step limit between them only costs run time, so revision 2's chopped benches and the trim search moved to a 50 ns limit, which cut a 33 us offset run from 110 s to 67 s. On the schematic at tt (nominal, the offset bench's deck) the offset read 3.555 uV at 5 ns, 3.541 at 20 ns, 3.560 at 50 ns and 3.595 at 100 ns. Over the ten fixed-seed samples (`signoff sim signoff/thasense.toml offset --samples 10`) the offset at 50 ns was −65.97 to +16.50 uV at tt and −72.31 to −7.15 uV at fast_hot, against −66.0 to +16.5 and −72.4 to −7.2 uV at 5 ns, and PH chopped in all twenty runs (eleven rising edges in each window).
+With trtol=1 kept, the chop edges set the time step and the step limit between them only costs run time, so revision 2's chopped benches and the trim search moved to a 50 ns limit, which cut a 33 us offset run from 110 s to 67 s. The orl_stop bench stays at 5 ns: it times the clock-loss hold and the resume to a few ns, and at 50 ns its known-answer tests read 7 ns long. On the schematic at tt (nominal, the offset bench's deck) the offset read 3.555 uV at 5 ns, 3.541 at 20 ns, 3.560 at 50 ns and 3.595 at 100 ns. Over the ten fixed-seed samples (`signoff sim signoff/thasense.toml offset --samples 10`) the offset at 50 ns was −65.97 to +16.50 uV at tt and −72.31 to −7.15 uV at fast_hot, against −66.0 to +16.5 and −72.4 to −7.2 uV at 5 ns, and PH chopped in all twenty runs (eleven rising edges in each window).
 
 The trim search now takes all its codes from one transient. The first code waits 22 us for the offset loop to settle from reset, and each later code is set on the trim pins while the run is paused, then gets 5 us to settle, a 4 us window, the input step and the other window (16 us in place of a fresh 33 us run). On the schematic at tt over the ten samples the fifteen runs at tt (ten samples, three temperatures, two supplies) chose the codes of the separate runs and their trimmed gains agreed within 0.002 %; each run took 88 to 182 s, against 173 to 300 s for the same runs at a 5 ns limit with separate transients in the last CI run, with other runs sharing the machine in both.
 
