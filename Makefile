@@ -48,7 +48,7 @@ sim-%:
 CROSS_CONFIG := tb/crossings.toml
 CROSSINGS ?= ss_cold_rc_low ff_hot_1v62_rc_high sf_cold_1v62 sf_cold_1v98 sf_hot_1v62 sf_hot_1v98 \
 	fs_cold_1v62 fs_cold_1v98 fs_hot_1v62 fs_hot_1v98
-CROSS_BENCHES ?= transconductors sum_mirror out_stage fb_div chop_in_ron chop_drv chop_ctrl_tran orl_stop
+CROSS_BENCHES ?= transconductors stack sum_mirror out_stage fb_div chop_in_ron chop_drv chop_ctrl_tran orl_stop
 CROSS_JOBS ?= 4
 CROSS_OUT := build/crossings
 
