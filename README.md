@@ -72,9 +72,10 @@ make sim                              # every transistor bench at tt, nominal de
 make sim CORNER=ss VDD=1.62 TEMP=0    # the same at another corner
 make sim SAMPLES=10                   # with the 10 fixed-seed mismatch samples where a row has them
 make test                             # unit tests, then signoff run on every configuration in signoff/
+make crossings                        # each block's shortest bench at the crossing corners, outside CI
 ```
 
-`make sim` runs the benches in parallel on every core and prints one line per bench as it ends: the rows met and missed, and the log. A bench run that gives no figure makes it fail. `make trim` runs the production trim search at one corner (CORNER=tt by default) and prints the code and the trimmed gain error. `make netlist` synthesises chop_ctrl and writes its netlist of kit cells to `build/`. `make layout lvs pex`, `make model` and `make datasheet` are not built yet and stop with a message.
+`make sim` runs the benches in parallel on every core and prints one line per bench as it ends: the rows met and missed, and the log. A bench run that gives no figure makes it fail. `make trim` runs the production trim search at one corner (CORNER=tt by default) and prints the code and the trimmed gain error. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives that CI does not reach (`tb/crossings.toml`) and prints one line per bench and crossing; `doc/crossings.md` holds its results. `make netlist` synthesises chop_ctrl and writes its netlist of kit cells to `build/`. `make layout lvs pex`, `make model` and `make datasheet` are not built yet and stop with a message.
 
 ## Tools
 
@@ -84,9 +85,9 @@ make test                             # unit tests, then signoff run on every co
 | ngspice 45 | every bench, and the trim search in pipe mode |
 | Yosys with read_slang | synthesis of chop_ctrl |
 | Python 3 with pytest | the trim search, the netlist converter and their tests |
+| SKY130 kit in PDK_ROOT (sky130A) | device models and sky130_fd_sc_hd cells |
 
 `tools/verilog_to_spice.py` turns the synthesised chop_ctrl into a SPICE subcircuit of kit cells. Yosys's own `write_spice` does not serve here: it writes each cell's pins in the order of the Liberty view, leaves out the power and body pins VPWR, VGND, VPB and VNB that the kit's SPICE cells take in their own order, and writes no subcircuit with the block's ports. The converter reads the pin order of each cell from the kit's SPICE library and ties the power pins to VDD and VSS.
-| SKY130 kit in PDK_ROOT (sky130A) | device models and sky130_fd_sc_hd cells |
 
 The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the run exits 0 but nothing is signed off; SIGNOFF FAIL means a failure outside that list.
 
