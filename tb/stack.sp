@@ -1,5 +1,8 @@
 * stack bench: saturation margins of the summing stack, M5's region, transfer losses and their drift from 27 C and 1.8 V
 .include circuit/bias.spice
+.include circuit/gm_in.spice
+.include circuit/gm_fb.spice
+.include circuit/orl.spice
 .include circuit/sum_src.spice
 .include circuit/sum_mirror.spice
 .include circuit/out_stage.spice
@@ -18,11 +21,21 @@ XS vdd dl dr g gr pbs pbc oa oab ob obb sum_src
 XM vdd 0 g gr so el er oa oab ob obb sum_mirror
 XO vdd 0 so out pbo out_stage
 
-* gm_in drains (34 uA sinks) and gm_fb drains (40 uA sources), as in the sum_mirror bench
-IDL dl 0 dc 34u ac 0
-IDR dr 0 dc 34u ac 0
-IEL 0 el dc 40u ac 0
-IER 0 er dc 40u ac 0
+* The real neighbours set the branch currents: gm_in with both inputs at the
+* common mode, gm_fb with both at VREF (zero input, OUT at VREF), the orl held
+* in reset. Ammeters read gm_fb's currents into X1, X2.
+VCM vcm 0 {vcm}
+XGI vdd 0 vcm vcm dr dl nbt nbc gm_in
+XGF vdd vref vref dyp dyn pbs pbt gm_fb
+VAEL dyp el 0
+VAER dyn er 0
+XL vdd 0 out dl dr pa pab pb pbb 0 0 nbr orl
+
+* AC injection only
+IDL dl 0 dc 0 ac 0
+IDR dr 0 dc 0 ac 0
+IEL 0 el dc 0 ac 0
+IER 0 er dc 0 ac 0
 
 * load and divider; DC servo from OUT into ER (open in AC)
 RL out 0 100k
@@ -111,8 +124,8 @@ while ph lt 2
     let i3 = igr
     let i4 = ig
   end
-  let i1 = i3 + 40u
-  let i2 = i4 + 40u + isv
+  let i1 = i3 + i(vael)
+  let i2 = i4 + i(vaer) + isv
 
   * copies' currents against their branches (%)
   let e6 = abs(@m.xqm6.msky130_fd_pr__nfet_01v8[id]*2/ig - 1)
@@ -205,7 +218,7 @@ end
 echo "copy_current_err_pct = $s_cur"
 
 * Transfers into SO (shorted by 1 F) at 1 Hz in phase A, at the corner (pass 0),
-* at 27 C and 1.8 V on the same process (pass 1), and there again with every
+* at 27 C, 1.8 V and 1.15 V common mode on the same process (pass 1), and there again with every
 * AC source 1% larger (pass 2), a known +1% for the drift figures.
 * xfer_fb, xfer_in: differential EL-ER and DL-DR currents, as the sum_mirror bench.
 * eps_dl: loss at DR, from DR alone (DR, CR, GR, the replica composite, SO).
@@ -215,6 +228,7 @@ repeat 3
   if $pass = 1
     option temp=27
     alter @vdd[dc] = 1.8
+    alter @vcm[dc] = 1.15
   end
   if $pass = 2
     set amp = 1.01

@@ -71,7 +71,7 @@ def run_bench(tmp_path, extra="", edit=None):
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
     ]
     header += [f".include {KIT / name}" for name in MODELS]
-    header += [".temp 27", ".param vdd=1.8"]
+    header += [".temp 27", ".param vdd=1.8", ".param vcm=1.15"]
     body = (ROOT / "tb" / "stack.sp").read_text().splitlines()[1:]
     body = [line.replace(".include circuit/", f".include {ROOT}/circuit/") for line in body]
     if edit:
