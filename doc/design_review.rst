@@ -185,8 +185,8 @@ The first whole-circuit cut was measured, and its misses led to revision 2 of th
    * - R17
      - The loss at X, ε_X ≥ 3.4% with the cascode at a third of M1's current, drifts by −0.5% of gain from 27 to 100 °C.
      - moderate
-     - M6 and M6R at four times the width raise V_X to 0.23 V at tt (xfer_fb 0.976). The drift row and the slow-corner sizing come with the slow-corner work.
-     - No row yet (listed). gain_trimmed rows at 0 and 100 °C. Open; listed with the slow-corner work.
+     - The losses at DL and X are made alike so that they cancel in xfer_in/xfer_fb: ε_DL 2.7 to 3.5 % and ε_X 3.9 to 4.3 % (stack bench, real gm_in, gm_fb and orl at DL, DR and X1, X2). M1 at 1.5 uA/sq keeps V_X − V_DSAT1 above 70 mV with M5 linear.
+     - Row eps_drift (stack bench, drift of ε_X − ε_DL from 27 °C, 1.8 V and 1.15 V at 0, 27 and 100 °C and 1.62 and 1.98 V, every corner): met at tt (−0.29 to +0.19 %) and fast_hot (−0.25 to +0.18 %), missed at slow_cold, 0 °C, 1.62 V (−0.36 %, listed). Rows mirror_transfer_fb_drift (met) and mirror_transfer_in_drift (−0.49 to +0.41 %, missed, listed).
    * - R18
      - The chopper did not chop: under ngspice's default truncation tolerance chop_ctrl's second flip-flop missed its transition, so "chopped" figures were held ones.
      - fatal
@@ -254,3 +254,60 @@ The first cut of revision 2 departs from the plan in six ways: a two-stage outpu
      - Rows orl_residual and orl_settling (10 samples, every corner) met: −0.19 to +0.41 mV and at most 11.5 us. The range rows are missed on the +100 mV side (residual 0.65 to 0.72 mV; Gm5's range is 3.4 to 4.0 uA) and listed.
 
 The reviewer found no fault in the main loop's stability (phase margin 88 to 89°, loop gain 70 to 90 dB), the output stage's gain and swing, the power (0.74 mW at tt), the start-up of every bias line, the orl's loop sign, range and step recovery, or the transconductors. sum_mirror's isolated p-wells had no junction estimate (the junction estimates were drawn up with the level servo and went out with it; they are listed with the layout).
+
+Review of the slow-corner change
+--------------------------------
+
+The slow-corner change re-sized the summing stack and both transconductors for 1.62 V and 0 °C. It departs from the plan in these ways: a narrow device on G (M3C, M4C) stacked over a wide M3, M4, M5 at W/L 2400 so that it stays linear, M1 at 1.5 uA/sq, gm_fb's tails of L=8 units under a cascode biased from a replica of the tail, and gm_in's NBT fed from a fold unit with NBC from a replica. A reviewer who had no part in it read the specification, the plan and the change, and worked cases through the merged circuit with held whole-circuit decks and short scratch runs (schematic, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - D9
+     - The stack bench fed DL, DR and X1, X2 from ideal 34 uA and 40 uA sources, so its rows passed where the circuit missed. At slow_cold the whole circuit had a fold-source margin of 48.6 mV against the bench's 52.5 mV.
+     - serious
+     - The stack bench now takes its branch currents from the real gm_in (inputs at the common mode), gm_fb (inputs at VREF) and orl (in reset), with ammeters on gm_fb's drains for the copies' current check. It then read 48.6 mV, as the whole circuit did. The PBC diode went from W=1.25 to W=1.2, which moves about 3 mV from the cascode to the fold source.
+     - Stack rows at every corner, 0, 27 and 100 °C, 1.62 and 1.98 V: fold margin 51.4 mV and cascode margin 50.9 mV at slow_cold, 0 °C, 1.62 V; at least 51.7 mV and 87.5 mV at tt and fast_hot. Fixed.
+   * - D10
+     - The PBC diode (W=1.2 L=0.7) has σ(V_T) of about 6.3 mV, and the fold and cascode margins share about 102 mV at slow_cold. About a third of samples would take one of them below 50 mV. The stack rows run on nominal devices only.
+     - serious
+     - Not fixed in this change: a diode of about 40 equal units (σ near 1 mV) and the stack rows over the fixed-seed samples.
+     - Listed (stack_margin_samples).
+   * - D11
+     - V_SO − V_B in the whole circuit is −0.47, −1.12 and +0.89 mV at tt, slow_cold and fast_hot (−1.39 mV at sf, 0 °C, 1.62 V), against +0.10, −0.10 and +0.32 mV in the sum_mirror bench. M1 carries the fold current less gm_in's tail and the orl plus gm_fb's tail, while MA carries seven PBO sinks; at 18 to 20 uV/mV that is −9 to +18 uV of offset.
+     - moderate
+     - Not fixed: MA's current from the same mix of units as M1's, and V_SO − V_B judged in a whole-circuit deck.
+     - Offset rows (listed).
+   * - D12
+     - The gain drift at slow_cold is over the plan's budget. The held gain falls 0.92 % from the trim point (ss, 27 °C, 1.8 V) to slow_cold and 1.38 % on sf. Terms: x1/x2 −0.34 % (−0.63 % on sf) against ±0.2 %, stack losses −0.28 % against ±0.3 %, gm_fb's source-node time constant 2.09 to 2.96 ns (0.35 %) against ±0.1 %, and about −0.3 % not assigned.
+     - serious
+     - Not fixed: gm_fb's tail needs headroom at 1.62 V, and the time constants at gm_in's and gm_fb's source nodes need the same cascode type and density so that they track.
+     - Rows gain_trimmed and gain_trimmed_supply at slow_cold: −1.34 % at 0 °C and 1.62 V (listed with three recorded attempts).
+   * - D13
+     - The stack branch's whole-circuit figures (function −3.36 %, trimmed gain −4.59 %, nonlinearity 0.495 %) were measured before gm_fb's change was merged, and the design notes blamed gm_fb with figures that its own change had replaced.
+     - moderate
+     - The design notes now give the merged circuit's figures from the sign-off run beside the older ones.
+     - Sign-off run of the merged circuit (README results). Fixed.
+   * - D14
+     - The top-switch drop is 21.2 to 28.8 mV at sf, 0 °C, 1.62 V against 20 mV (22.0 mV in the whole circuit).
+     - moderate
+     - Not fixed: W=30 switches (about 19 mV), with C_d and the charge per transition checked again.
+     - Crossing run of the stack bench (doc/crossings.md). Listed (crossings_misses).
+   * - D15
+     - At sf, 0 °C, 1.62 V, held in phase A, the nonlinearity is about 0.115 % of full scale (four-point estimate); gm_fb's tail cascode is 29 mV from its edge at 50 mV of input.
+     - moderate
+     - As D12: headroom for gm_fb's tail at 1.62 V on the slow PMOS.
+     - Listed (crossings_misses); the linearity bench is a whole-circuit bench and is not in the crossing runs.
+   * - D16
+     - The pending list gave figures and causes from before the change (M5 saturated, stack rows not built, C_d of 609 to 704 fF).
+     - minor
+     - Rewritten from the sign-off run of the merged circuit.
+     - ``signoff/pending``. Fixed.
+
+The reviewer found no start-up failure or second operating point: three operating points at slow_cold from all-low, all-high and mixed starting guesses reached the same state, the start-up bench settled in 3 us, and with M1 off gm_fb's current flows back through M3 and M3C into B and turns M1 on. M5 stays linear (V_DS5/V_DSAT5 0.58 to 0.61 at tt, slow_cold, fast_hot, sf and fs), M3C's mismatch moves only Y3, and the new bias replicas add less mismatch to V_SO − V_B than the units they replace. Not checked in the review: chopped offset and trimmed gain with mismatch on the merged circuit, the charge per transition with mismatch, the pole at Y3, start-up at fast_hot and at the crossings, and anything extracted.
