@@ -60,16 +60,17 @@ orl_stop is the orl's shortest bench: one run of 82 us took 160 s at sf_cold_1v6
 
 runs every bench at every crossing with `-j 1` per run and fixed seeds, at most `CROSS_JOBS` runs at once (4 by default), and prints one line per bench and crossing once all have ended: rows met and missed with the missed rows' names, or FAILED where a run or a row gave no figure. It exits non-zero when a run failed; missed rows alone do not fail it. The logs are in `build/crossings/`. `CROSSINGS=` and `CROSS_BENCHES=` narrow a run, and the same configuration also names slow_cold and fast_hot, which gave the reference figures below.
 
-The results below took 2169 s with two runs at once on the shared 8-core machine.
+The results below come from two runs on the schematic, nominal devices. Every bench but the stack bench was run by `make crossings CROSS_JOBS=4` on the circuits of the slow-corner change before the review's fixes (2210 s with four runs at once on the shared 8-core machine). The stack bench was run again at every crossing, through `tools/crossings.py` as the target runs it, after the review's fixes (the stack bench fed by the real gm_in, gm_fb and orl, and the PBC diode at W=1.2); that circuit is the one in the repository.
 
 ## Results
 
-Rows met / missed at each crossing. No run failed.
+Rows met / missed at each crossing. "failed" means a run gave no figure.
 
 | bench (met / missed) | ss_cold_rc_low | ff_hot_1v62_rc_high | sf_cold_1v62 | sf_cold_1v98 | sf_hot_1v62 | sf_hot_1v98 | fs_cold_1v62 | fs_cold_1v98 | fs_hot_1v62 | fs_hot_1v98 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| transconductors | 6 / 3 | 8 / 1 | 6 / 3 | 7 / 2 | 7 / 2 | 8 / 1 | 7 / 2 | 8 / 1 | 8 / 1 | 8 / 1 |
-| sum_mirror | 8 / 5 | 9 / 4 | 9 / 4 | 11 / 2 | 9 / 4 | 11 / 2 | 8 / 5 | 11 / 2 | 8 / 5 | 11 / 2 |
+| transconductors | 12 / 3 | 14 / 1 | 10 / 5 | 11 / 4 | 13 / 2 | 13 / 2 | 14 / 1 | 15 / 0 | 14 / 1 | 15 / 0 |
+| stack | 13 / 2 | 14 / 1 | 13 / 2 | 13 / 2 | 13 / 2 | 13 / 2 | failed | failed | failed | failed |
+| sum_mirror | 11 / 2 | 11 / 2 | 11 / 2 | 11 / 2 | 11 / 2 | 11 / 2 | 11 / 2 | 11 / 2 | 11 / 2 | 10 / 3 |
 | out_stage | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 |
 | fb_div | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 |
 | chop_in_ron | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 2 / 0 | 1 / 1 | 1 / 1 | 1 / 1 | 2 / 0 |
@@ -77,33 +78,28 @@ Rows met / missed at each crossing. No run failed.
 | chop_ctrl_tran | 3 / 0 | 3 / 0 | 3 / 0 | 3 / 0 | 3 / 0 | 3 / 0 | 3 / 0 | 3 / 0 | 3 / 0 | 3 / 0 |
 | orl_stop | 6 / 0 | 6 / 0 | 6 / 0 | 6 / 0 | 6 / 0 | 6 / 0 | 6 / 0 | 6 / 0 | 6 / 0 | 6 / 0 |
 
-out_stage, fb_div, chop_drv, chop_ctrl_tran and orl_stop meet every row at every crossing.
+out_stage, fb_div, chop_drv, chop_ctrl_tran and orl_stop meet every row at every crossing. Rows that sweep temperature and supply of their own (the stack rows, the mirror's transfer rows) keep their sweep at the crossing's process, so the four crossings of one process give the same figures there.
 
 ## Misses
 
-Each missed row with its worst figure at the crossings, against its limit and its figure at slow_cold and fast_hot from the same target with `CROSSINGS="slow_cold fast_hot"`. "Listed" means the row already stands in the pending list as missed at slow_cold or fast_hot.
+Each row missed at a crossing, with its worst figure there and its figure at slow_cold from the CI configuration.
 
-| row (bench) | limit | worst at the crossings | missed at | slow_cold | fast_hot | listed |
-|---|---|---|---|---|---|---|
-| x_ratio_supply_low (transconductors) | ±2% | −64.4% (sf_cold_1v98) | ss_cold_rc_low −14.6, sf_cold_1v62 −64.3, sf_cold_1v98 −64.4, sf_hot_1v62 −2.15, sf_hot_1v98 −2.56, fs_cold_1v62 −2.56, fs_cold_1v98 −2.78 | −24.7% | −1.15% (met) | at slow_cold |
-| x_ratio_tracking (transconductors) | ±2% | −64.9% (sf_cold_1v62) | ss_cold_rc_low −15.5, ff_hot_1v62_rc_high −3.83, sf_cold_1v62 −64.9, sf_hot_1v62 −4.18, fs_cold_1v62 −3.30, fs_hot_1v62 −3.76, fs_hot_1v98 −2.86 | −25.6% | −2.84% | at both |
-| gm_fb_source_level (transconductors) | ≤ 1.25 V | 1.358 V (sf_cold_1v98) | ss_cold_rc_low 1.322, sf_cold_1v62 1.356, sf_cold_1v98 1.358 | 1.322 V | 1.076 V (met) | at slow_cold |
-| mirror_transfer_fb (sum_mirror) | 0.999 to 1.001 | 0.969 (fs at 1.62 V, 0 °C) | every crossing, 0.969 to 0.976 | 0.971 | 0.975 | at both |
-| mirror_transfer_in (sum_mirror) | 0.999 to 1.001 | 0.962 (fs at 1.62 V, 0 °C) | every crossing, 0.962 to 0.989 | 0.967 | 0.988 | at both |
-| switched_drain_cap_cl (sum_mirror) | ≤ 100 fF | 756 fF (fs_cold_1v62) | every crossing at 1.62 V: ss_cold_rc_low 704, ff_hot_1v62_rc_high 140, sf_cold_1v62 217, sf_hot_1v62 138, fs_cold_1v62 756, fs_hot_1v62 431 | 704 fF | 71 fF (met) | at slow_cold |
-| switched_drain_cap_cr (sum_mirror) | ≤ 100 fF | 757 fF (fs_cold_1v62) | as the left drain, within 1 fF | 705 fF | 71 fF (met) | at slow_cold |
-| output_chopper_charge (sum_mirror) | ±0.3 fC | −0.405 fC (ss_cold_rc_low) | ss_cold_rc_low −0.405, fs_cold_1v62 −0.316, fs_hot_1v62 −0.322 | −0.407 fC | −0.216 fC (met) | at slow_cold |
-| input_switch_flatness (chop_in_ron) | ≤ 1.3 | 4.67 (sf_cold_1v62) | all but sf_hot_1v98 and fs_hot_1v98: ss_cold_rc_low 3.73, ff_hot_1v62_rc_high 1.72, sf_cold_1v62 4.67, sf_cold_1v98 1.31, sf_hot_1v62 2.01, fs_cold_1v62 2.41, fs_cold_1v98 1.58, fs_hot_1v62 1.71 | 3.73 | 1.11 (met) | at slow_cold |
+| row (bench) | limit | worst at the crossings | slow_cold |
+|---|---|---|---|
+| x_ratio_supply_low (transconductors) | ±2% | −7.68% (sf_cold_1v98); −7.42% at sf_cold_1v62, −2.35% at ss_cold_rc_low | −4.15% |
+| x_ratio_tracking (transconductors) | ±2% | −9.74% (sf_cold_1v62); −4.55% at ss_cold_rc_low, −2.15 to −2.94% at ff_hot_1v62_rc_high and fs at 1.62 V | −6.44% |
+| gm_fb_source_level (transconductors) | ≤ 1.25 V | 1.324 V (sf_cold_1v98); 1.322 V at sf_cold_1v62, 1.287 V at ss_cold_rc_low | 1.288 V |
+| gm_fb_stack_bottom, gm_fb_stack_cascode (transconductors) | ≥ 50 mV | 48.4 mV and 27.7 mV at sf, 0 °C, 1.62 V | met |
+| stack_switch_drop (stack) | ≤ 20 mV | 28.7 mV at sf, 100 °C, 1.98 V; 22.2 mV at its best condition | met (19.3 mV) |
+| stack_margin_cascode (stack) | ≥ 50 mV | 42.1 mV at fs, 0 °C, 1.62 V | met (50.9 mV) |
+| eps_drift (stack) | ±0.3% | −0.36% at ss_cold_rc_low, 0 °C, 1.62 V; −0.34% at fs, 0 °C, 1.62 V | −0.36% |
+| mirror_transfer_in_drift (stack) | ±0.3% | −0.49% at ss_cold_rc_low, 0 °C, 1.62 V; −0.51% at fs, 0 °C, 1.62 V; +0.40% at 100 °C, 1.98 V on ff and sf | −0.49% |
+| mirror_transfer_fb, mirror_transfer_in (sum_mirror) | 0.999 to 1.001 | 0.955 and 0.965 (fs, 0 °C) | 0.957, 0.967 |
+| output_chopper_charge_check (sum_mirror) | 0.95 to 1.05 fC | −2061 fC at fs_hot_1v98: the known 1 fC was not read back | met |
+| input_switch_flatness (chop_in_ron) | ≤ 1.3 | 4.67 (sf_cold_1v62); all but sf_hot_1v98 and fs_hot_1v98 | 3.73 |
 
-The mirror's transfer rows sweep 0, 27 and 100 °C at every crossing, and their worst value is at 0 °C everywhere, so they depend only on process, supply and common mode.
+The stack bench gave no figure at fs, 100 °C, 1.98 V: the operating point of the bench (the summing stack with the real gm_in, gm_fb and orl) did not converge there, by gmin or by source stepping, and the bench copies then carried 632% off their branch currents, so the run printed `failed`. That is a failure of the bench at that condition, not a pass.
 
-Every row missed at a crossing is already missed at slow_cold and stands in the pending list, so no new row is needed. The crossings add two things to what the slow-corner work has to hold:
+The slow-corner change removed the crossings' earlier misses of the summing stack: the switched drain capacitance (up to 757 fF at fs, 0 °C, 1.62 V before) and the output-chopper charge are now met at every crossing. What is left follows the slow PMOS at 0 °C and the low supply. gm_fb's tail leaves its margin at sf, 0 °C, 1.62 V (cascode 27.7 mV), which moves x1/x2 by −7 to −10%, and the top switches drop 22 to 29 mV on the slow PMOS. At fs the PMOS cascode keeps 42 mV at 0 °C and 1.62 V. The held nonlinearity at sf, 0 °C, 1.62 V was about 0.115% of full scale in a four-point scratch estimate of the review (the linearity bench is a whole-circuit bench and is not part of these runs).
 
-- The summing stack's misses follow the supply, not the process. At 1.62 V the switched drain capacitance misses at every process and temperature (138 to 140 fF at ff and sf when hot, 431 fF at fs when hot), the output-chopper charge misses at fs when hot, and the input switch's flatness misses at ff and 100 °C (1.72). fast_hot, at 1.98 V, meets all three. A re-sized stack should be checked at 1.62 V at ff and fs too, not only at slow_cold.
-- Some crossings are worse than slow_cold. At sf (slow PMOS) and 0 °C gm_fb's ratio changes by −64% from 1.8 to 1.62 V, against −25% at slow_cold, and its source level reaches 1.358 V. At fs (slow NMOS) and 1.62 V the mirror's transfer falls to 0.962 and the switched drain capacitance rises to 757 fF. The input switch's flatness is 4.67 at sf, 0 °C and 1.62 V, against 3.73 at slow_cold.
-
-Passives against the transistors made no miss of their own: ss_cold_rc_low misses the same rows as slow_cold, with gm_fb's ratio less far out (−14.6% against −24.7%), and ff_hot_1v62_rc_high misses what the low supply brings.
-
-Some rows are met, but with little margin at a crossing: gm_fb's source level at fs (1.249 V at fs_cold_1v98 against at most 1.25 V), gm_in's tail headroom (0.309 V at fs_cold_1v62 against at least 0.3 V, 0.321 V at slow_cold), SO and GR against B and G at zero input (0.946 mV at sf_hot_1v98 against ±1 mV, 0.80 mV at fast_hot) and the input switch's resistance (813 Ω at sf_cold_1v62 against at most 1000 Ω, 632 Ω at slow_cold).
-
-None of these is mended on this branch. The summing stack and the transconductors are being re-sized separately, and `make crossings` is to be run again on those circuits.
+None of these is mended yet. They stand in the pending list under crossings_misses, with the output-chopper charge check and the stack bench's failed operating point.
