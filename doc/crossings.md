@@ -42,6 +42,7 @@ Each block is run through its shortest bench, with the project's rows for that b
 | block | bench |
 |---|---|
 | gm_in, gm_fb, bias | transconductors |
+| sum_src, sum_mirror (stack margins, losses) | stack |
 | sum_src, sum_mirror (summing path) | sum_mirror |
 | out_stage | out_stage |
 | fb_div | fb_div |
