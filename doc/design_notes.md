@@ -363,3 +363,11 @@ The middle-code gain at tt rose 0.25% although xfer_in/xfer_fb fell from 1.0129 
 **Trimmed gain at slow_cold.** `signoff sim signoff/thasense.toml trim --corner slow_cold --at temp=0` (trim at 27 °C and 1.8 V on ss, then 0 °C and 1.62 V): −4.59% on nominal devices (code 13) and −4.20 to −5.67% over ten samples (codes 10 to 15), against −6.9% before and ±1% in the specification. At 0 °C and 1.98 V the same trim gives +0.19% (nominal devices). The stack's own share of the move from the trim point is small (eps_X − eps_DL −0.28%, and about 0.1% from the change of the mirror's delays), so the row stays missed for the reason above, the feedback transconductor at 1.62 V.
 
 **Still open in these blocks.** xfer_in drifts −0.46% at slow_cold, 0 °C, 1.62 V and +0.39% at 100 °C, 1.98 V (row ±0.3%). It is eps_DL, the fold source's conductance at DL; 9 mV more fold margin (PBC diode W=1.1) only took it to −0.41% and left the cascode at 47.7 mV. The static transfer rows (0.999 to 1.001) are missed as before (xfer_fb 0.957 to 0.961, xfer_in 0.965 to 0.973); their drift is what the gain sees. tau at DL (1.02 ns at tt, 1.23 ns at slow_cold) is above the 1 ns line.
+
+## The merged slow-corner circuit
+
+The summing-stack figures above were measured before gm_fb's change was merged. On the merged circuit (both changes, PBC diode still at W=1.25), `signoff sim` at slow_cold, nominal devices, PH chopping in every chopped run, gave: function +0.34% at 1.62 V and +1.61% at 1.98 V; held nonlinearity 0.045% of full scale in both phases (0.495% before gm_fb's change); bandwidth 238.6 kHz; phase margin 86.5° with 85.9 dB of loop gain; start-up 3 us. The chopped offset at slow_cold over the ten samples was −124.4 to −7.1 uV, eight outside ±50 uV.
+
+**Stack bench fed by ideal currents.** The stack bench drove DL, DR and X1, X2 from ideal 34 uA and 40 uA sources, and its fold-source margin at slow_cold (52.5 mV) was 4 mV better than the whole circuit's (48.6 mV), because the real branch carries 30.1 uA there, not 27.8 uA. Fix: the bench now takes the branch currents from the real gm_in (inputs at the common mode), gm_fb (inputs at VREF) and orl (in reset), with ammeters on gm_fb's drains for the copies' current check, and read 48.6 mV. The fold source and the PMOS cascode share about 102 mV of margin at slow_cold, 0 °C, 1.62 V, so the PBC diode went from W=1.25 to W=1.2, which lowers PBC by about 3 mV: fold 51.4 mV and cascode 50.9 mV at slow_cold, fold at least 51.7 mV at tt and fast_hot (stack bench, every temperature and supply of the rows).
+
+**Trimmed gain at slow_cold.** The trim runs at ss, 27 °C and 1.8 V, and the code is then held. On the merged circuit (PBC diode at W=1.25, `signoff sim signoff/thasense.toml trim --corner slow_cold`) the nominal trimmed gain error was −1.34% at 0 °C and 1.62 V, −0.55% at 27 °C and 1.62 V, +0.04% at 100 °C and 1.62 V and −0.09% at 0 °C and 1.98 V; over the ten samples at 0 °C and 1.62 V it was −1.56 to −1.10%. So the loss is the low supply at low temperature. Three sizings were recorded for this row: revision 2's first cut (−6.9%, PMOS cascode in triode), the summing stack re-sized alone (−4.59%, gm_fb's tail out of saturation at 1.62 V) and both stacks re-sized (−1.34%). The held gain at slow_cold is 0.92% below the ss trim point, and the chopped gain loses a further 0.35% through the lag term. The held part splits into x1/x2 (−0.34%, gm_fb's tail conductance at 1.62 V), the summing-stack losses (−0.28%, the fold source 50 mV above its V_DSAT) and about −0.3% not yet assigned; the lag part is gm_fb's source-node time constant, 2.09 ns at the trim point and 2.96 ns at slow_cold, against 1 ns in the plan. Both need more headroom for gm_fb's tail at 1.62 V than 1.25 V at its source allows with the locked degeneration rows (transconductor notes above), so the row stays listed with this figure.
