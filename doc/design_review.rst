@@ -181,12 +181,12 @@ The first whole-circuit cut was measured, and its misses led to revision 2 of th
      - Minimum-size top-chopper switches drop 0.16 V at slow_cold and put the PMOS cascode into triode.
      - serious
      - PMOS switches W=16 L=0.15, 0.6 kΩ at slow_cold, 20 mV at 34 uA.
-     - Function and gain rows at slow_cold; stack-margin rows not built yet. The function row is met at tt and fast_hot and missed at slow_cold (−5.71 %), where the PMOS cascode is in triode for reasons of the stack, not the switch drop. The stack-margin rows are listed (stack_margin).
+     - Function and gain rows at slow_cold; stack-margin rows not built yet. The function row is met at tt and fast_hot and missed at slow_cold (−5.71 %), where the PMOS cascode is in triode for reasons of the stack, not the switch drop. After the slow-corner change the function row is met at slow_cold (+0.34 %), the top-switch drop is 19.3 mV at most (stack_switch_drop, W=20) and every stack-margin row is met at the three corners on nominal devices (sign-off run and stack bench of 2026-12-26).
    * - R17
      - The loss at X, ε_X ≥ 3.4% with the cascode at a third of M1's current, drifts by −0.5% of gain from 27 to 100 °C.
      - moderate
      - The losses at DL and X are made alike so that they cancel in xfer_in/xfer_fb: ε_DL 2.7 to 3.5 % and ε_X 3.9 to 4.3 % (stack bench, real gm_in, gm_fb and orl at DL, DR and X1, X2). M1 at 1.5 uA/sq keeps V_X − V_DSAT1 above 70 mV with M5 linear.
-     - Row eps_drift (stack bench, drift of ε_X − ε_DL from 27 °C, 1.8 V and 1.15 V at 0, 27 and 100 °C and 1.62 and 1.98 V, every corner): met at tt (−0.29 to +0.19 %) and fast_hot (−0.25 to +0.18 %), missed at slow_cold, 0 °C, 1.62 V (−0.36 %, listed). Rows mirror_transfer_fb_drift (met) and mirror_transfer_in_drift (−0.49 to +0.41 %, missed, listed).
+     - Row eps_drift (stack bench, drift of ε_X − ε_DL from 27 °C, 1.8 V and 1.15 V at 0, 27 and 100 °C and 1.62 and 1.98 V, every corner): met at tt (−0.27 to +0.16 %) and fast_hot (−0.23 to +0.16 %), missed at slow_cold, 0 °C, 1.62 V (−0.36 %, listed). Rows mirror_transfer_fb_drift (met) and mirror_transfer_in_drift (−0.49 to +0.41 %, missed, listed).
    * - R18
      - The chopper did not chop: under ngspice's default truncation tolerance chop_ctrl's second flip-flop missed its transition, so "chopped" figures were held ones.
      - fatal
@@ -216,12 +216,12 @@ The first cut of revision 2 departs from the plan in six ways: a two-stage outpu
      - The summing stack does not fit at 1.62 V: at slow_cold, held, V_G is 1.36 V and the sum_src cascode has 30 mV of V_SD against 90 mV of V_DSAT; also in triode at tt, 1.62 V. Held gain −5.0% from 1.8 to 1.62 V at ss, 0 °C; C_d at CL 727 fF; offset −1677 to +197 uV.
      - fatal
      - None in this cut: about 0.1 V must be won back at slow_cold (mirror devices at lower density, fold units at half density, less switch drop), with the plan's stack-margin rows. That is the slow-corner work.
-     - Rows at slow_cold listed in ``signoff/pending``. Open (slow-corner work).
+     - Fixed by the slow-corner change: V_G 1.28 V at slow_cold, fold source 51.4 mV and PMOS cascode 50.9 mV above V_DSAT (stack bench), C_d 93 fF, offset −124 to −7 uV at slow_cold (listed).
    * - D2
      - M5 is saturated at every corner (V_DS5/V_DSAT5 1.18 to 1.23), so the composite is a plain self-cascode rather than the linear-region divider.
      - serious
      - None in this cut; M5 is brought into the linear region with the slow-corner sizing, with its row and the planted fault M5 as a diode.
-     - Listed (m5_linear, fault_m5_diode). Open (slow-corner work).
+     - Fixed: M5 at W/L 2400, V_DS5/V_DSAT5 0.59 to 0.61 at every corner (row m5_linear, met); the planted fault m5_diode fails that row.
    * - D3
      - The two offset-loop integrators have no common-mode control: their common mode follows OUT through the sense capacitor, drifts under leakage while holding, and a common mode far from VCM moved the offset by tens of uV.
      - serious
@@ -246,7 +246,7 @@ The first cut of revision 2 departs from the plan in six ways: a two-stage outpu
      - The transfer losses drift by −0.40% from 27 to 100 °C at tt against ±0.3%, because the 34 uA branch raised I1/I3 to 2.2.
      - moderate
      - Traded against D1's fix in the slow-corner work.
-     - gain_trimmed rows at 0 and 100 °C. Open; listed with the slow-corner work.
+     - gain_trimmed rows at 0 and 100 °C: met at tt and fast_hot (−0.19 to +0.47 %), missed at slow_cold, 0 °C (−1.34 %, listed).
    * - D8
      - The orl bench gives no figure when the raw offset before correction exceeds about 46 mV (slow_cold sample 8), though the loop settled.
      - moderate
