@@ -1,26 +1,14 @@
 """The stack bench's figures against the schematic's own device parameters."""
 
-import os
 import pathlib
-import re
-import subprocess
+import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-MODELS = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from spicedeck import ROOT, kit_header, number, run_deck  # noqa: E402
+
 NFET = "msky130_fd_pr__nfet_01v8"
 
 # The schematic's own margins, read from the devices inside sum_mirror in both
@@ -66,36 +54,14 @@ echo "dut_m5_ratio = $d5"
 
 
 def run_bench(tmp_path, extra="", edit=None):
-    header = [
-        "* stack bench at tt, 27 C, 1.8 V",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-    ]
-    header += [f".include {KIT / name}" for name in MODELS]
-    header += [".temp 27", ".param vdd=1.8", ".param vcm=1.15"]
+    header = kit_header("stack bench at tt, 27 C, 1.8 V") + [".param vdd=1.8", ".param vcm=1.15"]
     body = (ROOT / "tb" / "stack.sp").read_text().splitlines()[1:]
     body = [line.replace(".include circuit/", f".include {ROOT}/circuit/") for line in body]
     if edit:
         body = edit(body)
     end = body.index(".endc")
     body = body[:end] + extra.splitlines() + body[end:]
-    deck = tmp_path / "bench.sp"
-    deck.write_text("\n".join(header + body) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE):
-        figures[name] = value
-    return figures
-
-
-def number(figures, name):
-    assert name in figures, f"{name} not printed"
-    return float(figures[name])
-
-
-@pytest.fixture(scope="module")
-def kit():
-    assert (KIT / MODELS[0]).is_file(), f"kit models not found under {KIT}"
+    return run_deck(tmp_path, header + body)
 
 
 def test_copies_agree_with_the_schematic(kit, tmp_path):

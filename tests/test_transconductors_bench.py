@@ -1,57 +1,25 @@
 """The transconductors bench's own figures against stand-in blocks with known answers."""
 
-import os
 import pathlib
 import re
-import subprocess
+import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from spicedeck import ROOT, kit_header, number, run_deck  # noqa: E402
+
 STUB = ROOT / "tests" / "cases" / "transconductors_stub.spice"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-MODELS = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
 
 
 def run_bench(tmp_path, temp=27, vdd=1.8, vcm=1.15, **params):
-    header = [
-        "* transconductors bench on stand-in blocks",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-    ]
-    header += [f".include {KIT / name}" for name in MODELS]
-    header += [f".temp {temp}", f".param vdd={vdd} vcm={vcm}", f".include {STUB}"]
+    header = kit_header("transconductors bench on stand-in blocks", temp)
+    header += [f".param vdd={vdd} vcm={vcm}", f".include {STUB}"]
     header += [f".param {name}={value}" for name, value in params.items()]
     body = (ROOT / "tb" / "transconductors.sp").read_text().splitlines()[1:]
     body = [line for line in body if not re.match(r"\.include\s+circuit/", line)]
-    deck = tmp_path / "bench.sp"
-    deck.write_text("\n".join(header + body) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE):
-        figures[name] = value
-    return figures
-
-
-def number(figures, name):
-    assert name in figures, f"{name} not printed"
-    return float(figures[name])
-
-
-@pytest.fixture(scope="module")
-def kit():
-    assert (KIT / MODELS[0]).is_file(), f"kit models not found under {KIT}"
+    return run_deck(tmp_path, header + body)
 
 
 def test_degeneration_and_supply_drift(kit, tmp_path):
@@ -93,22 +61,11 @@ def test_no_figure_when_x_is_undefined(kit, tmp_path):
 
 
 def run_real(tmp_path, name, deck_body, temp=27, vdd=1.62, vcm=1.15):
-    header = [
-        f"* transconductors bench on the real blocks: {name}",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-    ]
-    header += [f".include {KIT / model}" for model in MODELS]
-    header += [f".temp {temp}", f".param vdd={vdd} vcm={vcm}"]
+    header = kit_header(f"transconductors bench on the real blocks: {name}", temp)
+    header += [f".param vdd={vdd} vcm={vcm}"]
     body = [re.sub(r"^\.include\s+(circuit/\S+)", lambda m: f".include {ROOT / m.group(1)}", line)
             for line in deck_body]
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text("\n".join(header + body) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300)
-    figures = {}
-    for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE):
-        figures[key] = value
-    return figures
+    return run_deck(tmp_path, header + body, name)
 
 
 def bench_body(replace=None):
