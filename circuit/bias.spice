@@ -20,7 +20,7 @@ XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=4 nf=1 ad=18.56 as=18.56 pd=
 * 67 mV over corners, temperature and supply, and the supply change lands on the cascode
 XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
-XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.7 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5.6 uA/sq: V_SG above the cascode's by the fold V_SD
+XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.7 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 5.6 uA/sq: V_SG above the cascode's by the fold V_SD
 * NBC: level at which the gm_in tail regulators hold the bottom devices' drains.
 * An NBT unit follows a diode at 11 times its density, so NBC is the NBT unit's
 * V_DSAT + 70 mV whatever the corner; R only sets the follower's current. NBG

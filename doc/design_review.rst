@@ -181,12 +181,12 @@ The first whole-circuit cut was measured, and its misses led to revision 2 of th
      - Minimum-size top-chopper switches drop 0.16 V at slow_cold and put the PMOS cascode into triode.
      - serious
      - PMOS switches W=16 L=0.15, 0.6 kΩ at slow_cold, 20 mV at 34 uA.
-     - Function and gain rows at slow_cold; stack-margin rows not built yet. The function row is met at tt and fast_hot and missed at slow_cold (−5.71 %), where the PMOS cascode is in triode for reasons of the stack, not the switch drop. After the slow-corner change the function row is met at slow_cold (+0.34 %), the top-switch drop is 19.3 mV at most (stack_switch_drop, W=20) and every stack-margin row is met at the three corners on nominal devices (sign-off run and stack bench of 2026-12-26).
+     - Function and gain rows at slow_cold; stack-margin rows not built yet. The function row is met at tt and fast_hot and missed at slow_cold (−5.71 %), where the PMOS cascode is in triode for reasons of the stack, not the switch drop. After the slow-corner change the function row is met at slow_cold (+0.34 %), the top-switch drop is 19.3 mV at most (stack_switch_drop, W=20) and every stack-margin row but the fold source's (48.6 to 49.2 mV at 0 °C and 1.62 V, listed) is met at the three corners on nominal devices (sign-off run and stack bench of 2026-12-26).
    * - R17
      - The loss at X, ε_X ≥ 3.4% with the cascode at a third of M1's current, drifts by −0.5% of gain from 27 to 100 °C.
      - moderate
      - The losses at DL and X are made alike so that they cancel in xfer_in/xfer_fb: ε_DL 2.7 to 3.5 % and ε_X 3.9 to 4.3 % (stack bench, real gm_in, gm_fb and orl at DL, DR and X1, X2). M1 at 1.5 uA/sq keeps V_X − V_DSAT1 above 70 mV with M5 linear.
-     - Row eps_drift (stack bench, drift of ε_X − ε_DL from 27 °C, 1.8 V and 1.15 V at 0, 27 and 100 °C and 1.62 and 1.98 V, every corner): met at tt (−0.27 to +0.16 %) and fast_hot (−0.23 to +0.16 %), missed at slow_cold, 0 °C, 1.62 V (−0.36 %, listed). Rows mirror_transfer_fb_drift (met) and mirror_transfer_in_drift (−0.49 to +0.41 %, missed, listed).
+     - Row eps_drift (stack bench, drift of ε_X − ε_DL from 27 °C, 1.8 V and 1.15 V at 0, 27 and 100 °C and 1.62 and 1.98 V, every corner): met at tt (−0.29 to +0.19 %) and fast_hot (−0.25 to +0.18 %), missed at slow_cold, 0 °C, 1.62 V (−0.38 %, listed). Rows mirror_transfer_fb_drift (met) and mirror_transfer_in_drift (−0.51 to +0.43 %, missed, listed).
    * - R18
      - The chopper did not chop: under ngspice's default truncation tolerance chop_ctrl's second flip-flop missed its transition, so "chopped" figures were held ones.
      - fatal
@@ -216,7 +216,7 @@ The first cut of revision 2 departs from the plan in six ways: a two-stage outpu
      - The summing stack does not fit at 1.62 V: at slow_cold, held, V_G is 1.36 V and the sum_src cascode has 30 mV of V_SD against 90 mV of V_DSAT; also in triode at tt, 1.62 V. Held gain −5.0% from 1.8 to 1.62 V at ss, 0 °C; C_d at CL 727 fF; offset −1677 to +197 uV.
      - fatal
      - None in this cut: about 0.1 V must be won back at slow_cold (mirror devices at lower density, fold units at half density, less switch drop), with the plan's stack-margin rows. That is the slow-corner work.
-     - Fixed by the slow-corner change: V_G 1.28 V at slow_cold, fold source 51.4 mV and PMOS cascode 50.9 mV above V_DSAT (stack bench), C_d 93 fF, offset −124 to −7 uV at slow_cold (listed).
+     - Fixed by the slow-corner change except 1.4 mV of fold margin: V_G 1.28 V at slow_cold, fold source 48.6 mV and PMOS cascode 54.1 mV above V_DSAT (stack bench), C_d 93 fF, offset −124 to −7 uV at slow_cold (listed).
    * - D2
      - M5 is saturated at every corner (V_DS5/V_DSAT5 1.18 to 1.23), so the composite is a plain self-cascode rather than the linear-region divider.
      - serious
@@ -272,8 +272,8 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
    * - D9
      - The stack bench fed DL, DR and X1, X2 from ideal 34 uA and 40 uA sources, so its rows passed where the circuit missed. At slow_cold the whole circuit had a fold-source margin of 48.6 mV against the bench's 52.5 mV.
      - serious
-     - The stack bench now takes its branch currents from the real gm_in (inputs at the common mode), gm_fb (inputs at VREF) and orl (in reset), with ammeters on gm_fb's drains for the copies' current check. It then read 48.6 mV, as the whole circuit did. The PBC diode went from W=1.25 to W=1.2, which moves about 3 mV from the cascode to the fold source.
-     - Stack rows at every corner, 0, 27 and 100 °C, 1.62 and 1.98 V: fold margin 51.4 mV and cascode margin 50.9 mV at slow_cold, 0 °C, 1.62 V; at least 51.7 mV and 87.5 mV at tt and fast_hot. Fixed.
+     - The stack bench now takes its branch currents from the real gm_in (inputs at the common mode), gm_fb (inputs at VREF) and orl (in reset), with ammeters on gm_fb's drains for the copies' current check. It then read 48.6 mV, as the whole circuit did. A PBC diode of W=1.2 moved about 3 mV from the cascode to the fold source (fold 51.4 mV, cascode 50.9 mV), but it raised the gain at code 16 at tt from +1.85 % to +2.07 % in the clean-clone CI run, against ±2 %, so it was reverted to W=1.25.
+     - Stack rows at every corner, 0, 27 and 100 °C, 1.62 and 1.98 V: the bench is fixed; the fold margin at 0 °C and 1.62 V is 48.6 mV at slow_cold, 49.0 mV at tt and 49.2 mV at fast_hot (stack_margin_fold, listed); the cascode keeps 54.1 mV at slow_cold.
    * - D10
      - The PBC diode (W=1.2 L=0.7) has σ(V_T) of about 6.3 mV, and the fold and cascode margins share about 102 mV at slow_cold. About a third of samples would take one of them below 50 mV. The stack rows run on nominal devices only.
      - serious

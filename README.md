@@ -22,7 +22,7 @@ This is revision 2 of the first cut: every block is transistors on the kit's dev
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), made by the sign-off run `signoff run signoff/thasense.toml` of 2026-12-26 on the slow-corner circuit, before the review's last two fixes (the stack bench's branch currents from the real gm_in, gm_fb and orl, and the PBC diode at W=1.2; the stack rows below are from `signoff sim` of the stack bench after them). Every chopped figure comes from a run in which PH was seen to chop. The corners are tt (1.8 V, 27 °C, common mode 1.15 V), slow_cold (ss, 1.62 V, 0 °C, 1.0 V) and fast_hot (ff, 1.98 V, 100 °C, 1.3 V). Rows with mismatch use 10 fixed-seed samples.
+Every figure is from the schematic (no layout is drawn yet), made by the sign-off run `signoff run signoff/thasense.toml` of 2026-12-26 on the slow-corner circuit, before the review's fix to the stack bench (its branch currents now come from the real gm_in, gm_fb and orl; the stack rows below are from `signoff sim` of the stack bench after it, on the same circuit). Every chopped figure comes from a run in which PH was seen to chop. The corners are tt (1.8 V, 27 °C, common mode 1.15 V), slow_cold (ss, 1.62 V, 0 °C, 1.0 V) and fast_hot (ff, 1.98 V, 100 °C, 1.3 V). Rows with mismatch use 10 fixed-seed samples.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -44,13 +44,13 @@ Every figure is from the schematic (no layout is drawn yet), made by the sign-of
 | gm·R, input / feedback pair | ≥ 10 | 13.6 / 13.2 | 15.6 / 15.4 | 11.0 / 11.0 | transconductors |
 | input over feedback gm·R | 0.9 to 1.1 | 1.031 | 1.014 | 1.005 | transconductors |
 | x1/x2 from 1.8 to 1.62 V; from the trim point (project rows) | ±2% | −1.38%; 0.00% | −4.15%; −6.44% | −0.85%; −1.72% | transconductors |
-| worst stack margin V_DS − V_DSAT, fold source / PMOS cascode (project rows, 0 to 100 °C, 1.62 and 1.98 V) | ≥ 50 mV | 51.7 / 87.5 mV | 51.4 / 50.9 mV | 51.7 / 123.9 mV | stack |
+| worst stack margin V_DS − V_DSAT, fold source / PMOS cascode (project rows, 0 to 100 °C, 1.62 and 1.98 V) | ≥ 50 mV | 49.0 / 90.4 mV | 48.6 / 54.1 mV | 49.2 / 126.6 mV | stack |
 | V_DS5/V_DSAT5, M5 linear (project row) | ≤ 0.7 | 0.60 | 0.60 | 0.61 | stack |
-| drift of ε_X − ε_DL and of xfer_in from 27 °C, 1.8 V (project rows) | ±0.3% | −0.27 to +0.16%; −0.40 to +0.40% | −0.36 to +0.16%; −0.49 to +0.41% | −0.23 to +0.16%; −0.36 to +0.39% | stack |
+| drift of ε_X − ε_DL and of xfer_in from 27 °C, 1.8 V (project rows) | ±0.3% | −0.29 to +0.19%; −0.42 to +0.43% | −0.38 to +0.19%; −0.51 to +0.43% | −0.25 to +0.18%; −0.37 to +0.42% | stack |
 | output ripple, mismatch (stretch) | ≤ 5 mVpp | | | 6.3 to 8.0 mVpp | ripple |
 | input noise at the chopping frequency, held (stretch, estimate from .noise) | ≤ 40 nV/√Hz | 413 | 450 | 386 | noise |
 
-At tt and fast_hot every row of the specification is met except the chopped offset at tt, where one sample of ten reads −50.1 uV. At slow_cold the summing stack now fits at 1.62 V with every device saturated by at least 50 mV and M5 in the linear region, and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met there. The trimmed gain at slow_cold, 0 °C and 1.62 V (−1.34%) and the chopped offset at slow_cold (eight samples outside) are missed. The design notes take both apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
+At tt and fast_hot every row of the specification is met except the chopped offset at tt, where one sample of ten reads −50.1 uV. At slow_cold the summing stack now fits at 1.62 V with M5 in the linear region and every device saturated by at least 50 mV except the fold sources (48.6 to 49.2 mV at 0 °C and 1.62 V at all three corners), and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met there. The trimmed gain at slow_cold, 0 °C and 1.62 V (−1.34%) and the chopped offset at slow_cold (eight samples outside) are missed. The design notes take both apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
 
 ## Pins
 

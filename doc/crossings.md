@@ -61,7 +61,7 @@ orl_stop is the orl's shortest bench: one run of 82 us took 160 s at sf_cold_1v6
 
 runs every bench at every crossing with `-j 1` per run and fixed seeds, at most `CROSS_JOBS` runs at once (4 by default), and prints one line per bench and crossing once all have ended: rows met and missed with the missed rows' names, or FAILED where a run or a row gave no figure. It exits non-zero when a run failed; missed rows alone do not fail it. The logs are in `build/crossings/`. `CROSSINGS=` and `CROSS_BENCHES=` narrow a run, and the same configuration also names slow_cold and fast_hot, which gave the reference figures below.
 
-The results below come from two runs on the schematic, nominal devices. Every bench but the stack bench was run by `make crossings CROSS_JOBS=4` on the circuits of the slow-corner change before the review's fixes (2210 s with four runs at once on the shared 8-core machine). The stack bench was run again at every crossing, through `tools/crossings.py` as the target runs it, after the review's fixes (the stack bench fed by the real gm_in, gm_fb and orl, and the PBC diode at W=1.2); that circuit is the one in the repository.
+The results below come from two runs on the schematic, nominal devices. Every bench but the stack bench was run by `make crossings CROSS_JOBS=4` on the circuits of the slow-corner change before the review's fixes (2210 s with four runs at once on the shared 8-core machine). The stack bench was run again at every crossing, through `tools/crossings.py` as the target runs it, after the review's fix (the stack bench fed by the real gm_in, gm_fb and orl), with a PBC diode of W=1.2 that was later reverted to W=1.25 (design notes); at W=1.25 the fold margin is about 3 mV lower and the cascode's about 3 mV higher than below.
 
 ## Results
 
