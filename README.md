@@ -92,4 +92,4 @@ make crossings                        # each block's shortest bench at the cross
 
 The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the run exits 0 but nothing is signed off; SIGNOFF FAIL means a failure outside that list.
 
-CI (`.ci/run`) installs pytest and runs `make test` on a clean clone. The last sign-off run took 3805 s (63 minutes) on 8 cores while the crossing runs shared the machine, and 342 CPU minutes, against an aim of 30 minutes; the trim rows and the benches with ten samples at three corners take most of it. It prints its own wall time in its last line.
+CI (`.ci/run`) installs pytest and runs `make test` on a clean clone. Its last clean-clone run of 2026-12-26 spent 2451 s in the spec check and 341 s in the faults, about 48 minutes in all on 8 cores, against an aim of 30 minutes; the trim rows and the benches with ten samples at three corners take most of it. It prints its own wall time in its last line.
