@@ -275,7 +275,7 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
      - The stack bench now takes its branch currents from the real gm_in (inputs at the common mode), gm_fb (inputs at VREF) and orl (in reset), with ammeters on gm_fb's drains for the copies' current check. It then read 48.6 mV, as the whole circuit did. A PBC diode of W=1.2 moved about 3 mV from the cascode to the fold source (fold 51.4 mV, cascode 50.9 mV), but it raised the gain at code 16 at tt from +1.85 % to +2.07 % in the clean-clone CI run, against ±2 %, so it was reverted to W=1.25.
      - Stack rows at every corner, 0, 27 and 100 °C, 1.62 and 1.98 V: the bench is fixed; the fold margin at 0 °C and 1.62 V is 48.6 mV at slow_cold, 49.0 mV at tt and 49.2 mV at fast_hot (stack_margin_fold, listed); the cascode keeps 54.1 mV at slow_cold.
    * - D10
-     - The PBC diode (W=1.2 L=0.7) has σ(V_T) of about 6.3 mV, and the fold and cascode margins share about 102 mV at slow_cold. About a third of samples would take one of them below 50 mV. The stack rows run on nominal devices only.
+     - The PBC diode (W=1.25 L=0.7) has σ(V_T) of about 6.3 mV, and the fold and cascode margins share about 102 mV at slow_cold. About a third of samples would take one of them below 50 mV. The stack rows run on nominal devices only.
      - serious
      - Not fixed in this change: a diode of about 40 equal units (σ near 1 mV) and the stack rows over the fixed-seed samples.
      - Listed (stack_margin_samples).
