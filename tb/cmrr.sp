@@ -4,7 +4,8 @@
 .param code=16
 
 Vvdd vdd 0 dc {vdd}
-Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+.include tb/clock.spice
+Xclk clk_s chop_clock amp={vdd}
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0
@@ -13,15 +14,15 @@ Vdiff vdiff 0 dc 20m
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
-* the common mode source steps from 1.0 to 1.3 V at 15 us
-alter @vcm[pwl] = [ 0 1.0 26u 1.0 27u 1.3 ]
+* the common mode source steps from 1.0 to 1.3 V from 24 to 25 us
+alter @vcm[pwl] = [ 0 1.0 24u 1.0 25u 1.3 ]
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 50n 34u
-meas tran out_low avg v(out) from=22u to=26u
-meas tran out_high avg v(out) from=30u to=34u
+tran 50n 32u
+meas tran out_low avg v(out) from=22u to=24u
+meas tran out_high avg v(out) from=28u to=32u
 set ph_from = 22u
-set ph_to = 34u
-set ph_periods = 12
+set ph_to = 32u
+set ph_periods = 10
 .include tb/ph_chops.inc
 if ph_chops & (out_low > 0) & (out_high > 0)
   let shift = abs(out_high - out_low)/20

@@ -4,22 +4,24 @@
 .param code=16
 
 Vvdd vdd 0 dc {vdd}
-Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+.include tb/clock.spice
+Xclk clk_s chop_clock amp={vdd}
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0
-Vdiff vdiff 0 pwl(0 0 26u 0 26.1u 40m)
+Vdiff vdiff 0 pwl(0 0 24u 0 24.1u 40m)
 
 .control
 set num_threads=1
 save v(out) v(vdiff) v(vdd) v(xdut.ph)
-* windows open 21 us after reset, once the offset-reduction loop has settled
-tran 50n 33u
-meas tran out_lo avg v(out) from=22u to=26u
-meas tran out_hi avg v(out) from=29u to=33u
+* windows open 21 us after reset, once the offset-reduction loop has settled; the
+* second 6 us after the step, when 0.01% of it is left at slow_cold (design notes)
+tran 50n 32u
+meas tran out_lo avg v(out) from=22u to=24u
+meas tran out_hi avg v(out) from=30u to=32u
 set ph_from = 22u
-set ph_to = 33u
-set ph_periods = 11
+set ph_to = 32u
+set ph_periods = 10
 .include tb/ph_chops.inc
 if ph_chops & (out_lo > 0) & (out_hi > 0)
   let gain = (out_hi - out_lo)/40m

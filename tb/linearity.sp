@@ -16,7 +16,7 @@ set num_threads=1
 save v(out) v(vdiff) v(xdut.ph)
 
 * held by reset: PH equals HOLD_PH
-dc vdiff -5m 50m 0.5m
+dc vdiff -5m 50m 1m
 let x = v(vdiff)
 let y = v(out)
 let dx = x - mean(x)
@@ -29,7 +29,7 @@ meas dc ph_a find v(xdut.ph) at=0
 
 alterparam hold=1
 reset
-dc vdiff -5m 50m 0.5m
+dc vdiff -5m 50m 1m
 let x = v(vdiff)
 let y = v(out)
 let dx = x - mean(x)

@@ -4,23 +4,25 @@
 .param code=16
 
 Vvdd vdd 0 dc {vdd}
-Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+.include tb/clock.spice
+Xclk clk_s chop_clock amp={vdd}
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0
-Vdiff vdiff 0 pwl(0 0 26u 0 26.1u 20m)
+Vdiff vdiff 0 pwl(0 0 24u 0 24.1u 20m)
 
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
-tran 50n 33u
-* chopped, Vin = 0 and 20 mV
-meas tran out_zero avg v(out) from=22u to=26u
-meas tran out_step avg v(out) from=29u to=33u
+tran 50n 29u
+* chopped, Vin = 0 and 20 mV; the gain only refers OUT to the input, so 3 us after
+* the step (0.3% of it left at slow_cold) is enough
+meas tran out_zero avg v(out) from=22u to=24u
+meas tran out_step avg v(out) from=27u to=29u
 set ph_from = 22u
-set ph_to = 33u
-set ph_periods = 11
+set ph_to = 29u
+set ph_periods = 7
 .include tb/ph_chops.inc
 if ph_chops & (out_step > out_zero)
   let gain = (out_step - out_zero)/20m

@@ -16,7 +16,7 @@ def run_bench(tmp_path, **params):
     values.update(params)
     deck = (ROOT / "tb" / "orl.sp").read_text()
     deck = deck.replace(".include circuit/thasense.spice", f".include {ROOT / 'tests/cases/orl_fake_dut.spice'}")
-    deck = deck.replace(".include tb/fixture.spice", f".include {ROOT / 'tb/fixture.spice'}")
+    deck = deck.replace(".include tb/", f".include {ROOT / 'tb'}/")
     title, rest = deck.split("\n", 1)
     lines = [".param vdd=1.8 vcm=1.15"] + [f".param {name}={value!r}" for name, value in values.items()]
     path = tmp_path / "orl_fake.sp"

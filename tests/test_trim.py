@@ -188,7 +188,7 @@ def test_other_error_in_check_is_refused():
 
 def test_check_commands_cover_the_measuring_span():
     commands = trim.ph_check_commands(str(pathlib.Path(__file__).resolve().parents[1]))
-    assert commands[:3] == ["set ph_from = 22u", "set ph_to = 33u", "set ph_periods = 11"]
+    assert commands[:3] == ["set ph_from = 22u", "set ph_to = 32u", "set ph_periods = 10"]
     assert any(c.startswith("meas tran ph_mean") for c in commands)
     assert not any(c.startswith("*") for c in commands)
 
@@ -206,12 +206,12 @@ def pwl_level(at_us):
 
 
 def test_first_segment_is_the_benches_own():
-    assert trim.segment(0) == ((22, 26), (29, 33), 33)
+    assert trim.segment(0) == ((22, 24), (30, 32), 32)
 
 
 def test_later_segments_known_answer():
-    assert trim.segment(1) == ((45, 49), (38, 42), 49)
-    assert trim.segment(2) == ((54, 58), (61, 65), 65)
+    assert trim.segment(1) == ((45, 47), (37, 39), 47)
+    assert trim.segment(2) == ((52, 54), (60, 62), 62)
     assert trim.SEARCH_STOP_US == trim.segment(trim.MEASUREMENT_BUDGET - 1)[2]
 
 

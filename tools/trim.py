@@ -32,18 +32,18 @@ TRIM_VCM = 1.15
 # input step and averaging windows of one gain measurement (whole chop periods)
 VIN_LOW = 0.0
 VIN_HIGH = 0.040
-STEP_AT_US = 26
-LOW_WINDOW_US = (22, 26)
-HIGH_WINDOW_US = (29, 33)
-STOP_US = 33
+STEP_AT_US = 24
+LOW_WINDOW_US = (22, 24)
+HIGH_WINDOW_US = (30, 32)
+STOP_US = 32
 STEP_US = "50n"
 
 # later codes of a search: the loop settles 5 us after the code changes (40 mV
-# of OUT at the largest first guess, about 1 uV left of it), one window, the
-# input step, 3 us as after the first step, the other window
+# of OUT at the largest first guess, about 15 uV left of it at slow_cold), one
+# window, the input step, 6 us as after the first step, the other window
 CODE_SETTLE_US = 5
-INPUT_SETTLE_US = 3
-WINDOW_US = 4
+INPUT_SETTLE_US = 6
+WINDOW_US = 2
 SEGMENT_US = CODE_SETTLE_US + WINDOW_US + INPUT_SETTLE_US + WINDOW_US
 SEARCH_STOP_US = STOP_US + SEGMENT_US * (MEASUREMENT_BUDGET - 1)
 
@@ -251,10 +251,11 @@ def trim_deck(header, netlist, root):
 .include {netlist}
 .include {root}/circuit/thasense.spice
 .include {root}/tb/fixture.spice
+.include {root}/tb/clock.spice
 .param code={MIDDLE_CODE}
 
 Vvdd vdd 0 dc {{vdd}}
-Vclk clk_s 0 pulse(0 {{vdd}} 0 1n 1n 499n 1u)
+Xclk clk_s chop_clock amp={{vdd}}
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {{vdd}})
 Ven chop_en 0 dc {{vdd}}
 Vhold hold_ph 0 dc 0
