@@ -23,6 +23,49 @@ With trtol=1 kept, the chop edges set the time step and the step limit between t
 
 The trim search now takes all its codes from one transient. The first code waits 22 us for the offset loop to settle from reset, and each later code is set on the trim pins while the run is paused, then gets 5 us to settle, a 4 us window, the input step and the other window (16 us in place of a fresh 33 us run). On the schematic at tt over the ten samples the fifteen runs at tt (ten samples, three temperatures, two supplies) chose the codes of the separate runs and their trimmed gains agreed within 0.002 %; each run took 88 to 182 s, against 173 to 300 s for the same runs at a 5 ns limit with separate transients in the last CI run, with other runs sharing the machine in both.
 
+The chopped benches have since moved to trtol=3 with a clock that holds the steps short after each edge (next section).
+
+## CI time: the chopped benches' clock, tolerance and gain windows
+
+**trtol=1 set the run time.** Most of CI's time is chopped transients, and each chop edge sets a run of short time steps. Scratch copies of the offset bench's run at tt on nominal devices (`signoff sim ... offset --corner tt`, then `ngspice -b` with `set ngbehavior=hsa`; other runs shared the machine):
+
+| setting | PH | transient iterations | offset (uV) | gain |
+|---|---|---|---|---|
+| trtol=1, pulse clock (before) | chopped | 46 445 | −27.478 | 20.3727 |
+| trtol=7, pulse clock | stalled, no edge | 6 936 | none | none |
+| trtol=5, pulse clock | stalled, one edge | 7 774 | none | none |
+| trtol=3, pulse clock | chopped | 29 000 | −27.577 | 20.3721 |
+| trtol=7, method=gear | chopped | 28 146 | −27.226 | 20.3743 |
+| trtol=7, clock with breakpoints | chopped | 26 042 | −27.113 | 20.3744 |
+| trtol=3, clock with breakpoints | chopped | 32 037 | −27.463 | 20.3729 |
+| as above, bypass=1 | chopped | 32 838 | −40.906 | 20.3563 |
+
+KLU in place of Sparse 1.3 took the same iterations and 4 % less time. Device evaluation, not the matrix, sets the cost.
+
+**Why the flip-flops stall, and the fix.** After a clock edge the next source breakpoint is 499 ns away, so with a loose tolerance ngspice takes long steps across the few hundred picoseconds in which a kit flip-flop's latch regenerates, and the integration damps the regeneration. The chopped benches' clock (`tb/clock.spice`) now has extra points on its flat parts 0.2, 0.5, 1, 2, 4, 8 and 16 ns after each edge. Each point is a breakpoint and caps the step at a tenth of the gap to the next, so the steps stay short while the flip-flops switch, whatever the tolerance. Breakpoints alone did not allow trtol=7: there the cmrr bench read 89.83 dB against 88.23 dB at trtol=1 at tt, and the orl bench gave no figure. So the configuration sets trtol=3 with the new clock. Without the breakpoints, trtol=3 had lost one period in one of thirty PH-check runs (table above).
+
+At tt on nominal devices, trtol=3 with the new clock and the old windows gave these changes against trtol=1 (`signoff sim` of every chopped bench):
+- the chopped gain moved by 0.001 %, the offset by 0.02 uV and the orl figures by under 0.01 mV;
+- cmrr read 87.71 dB against 88.23 dB (a shift of −12.36 uV against −11.63 uV);
+- ripple read 2.90 mVpp against 2.86 mVpp.
+
+Run times fell to 0.64 to 0.78 of trtol=1's (offset 122 s against 156 s, orl_stop 365 s against 566 s).
+
+**Gain windows 3 us after the step read low.** The period means of OUT after the function bench's 40 mV input step (nominal devices, step at 26.1 us) were:
+
+| time after the step | 2.9 to 3.9 us | 3.9 to 4.9 us | 4.9 to 5.9 us | 5.9 to 6.9 us | 6.9 to 7.9 us |
+|---|---|---|---|---|---|
+| left of the step at tt (mV) | 1.06 | 0.13 | 0.01 | 0.00 | 0.00 |
+| left of the step at slow_cold (mV) | 4.2 | 0.87 | 0.26 | 0.07 | 0.03 |
+
+The step is about 810 mV, so the old window (2.9 to 6.9 us after the step) read the gain 0.04 % low at tt and 0.16 % low at slow_cold. The figures it made were function, function_typical, function_supply and the trim rows. Fix: the function bench and the trim search now read the second level from 5.9 to 7.9 us after the step (2 periods, about 0.006 % left at slow_cold), and the first level from 22 to 24 us. The trim search's later codes wait 6 us after their input step, and still 5 us after a code change (at most 40 mV of OUT moves there).
+
+The offset bench uses its gain only to refer OUT to the input, so its second window stays 2.9 to 4.9 us after the step (about 0.3 % of the gain at slow_cold, 0.4 uV at −120 uV). The cmrr bench's common-mode step left about 12 uV at OUT 3 to 4 us after it at slow_cold. After that, OUT carried a pattern with a 3 us period of about ±10 uV. So its second window stays 3 us after the step and 4 periods long, and only the first window and the start moved.
+
+**orl_stop stays at a 5 ns step.** The stand-in circuit of the orl_stop bench's test now draws its stop windows from a source, so that their edges are breakpoints; with that, its known answers held at a 50 ns step as well. On the whole circuit at tt, though, a 50 ns step left RUNE low after the first restart (−0.05 V at 39 us), and the bench gave no figure. The bench keeps its 5 ns limit.
+
+**Held nonlinearity sweep.** In the linearity bench, every DC point fell back to gmin stepping, even with 50 nV steps, and with itl2 up to 2000, KLU, a larger abstol, vntol or reltol, rshunt, or chop_ctrl, chop_drv, orl, fb_div or the choppers replaced by ideal parts. A 111-point sweep took about 20 minutes at tt with other runs sharing the machine. The cause is not found. The sweep now steps 1 mV (56 points a phase), which halves the time. At tt, the 5 mV steps of a trial read 0.00272 % against 0.00297 % at 0.5 mV.
+
 ## Transconductors
 
 **Tail output resistance shunts R.** A plain W=16 L=4 tail has about 150 kΩ at 0.35 V and 450 kΩ at 0.5 V, and it sits in parallel with R/2. That cut the effective R by 6 to 18% and moved it with common mode (gm_in) and supply (gm_fb), about −0.9% of gain at slow_cold. Longer L did not help, because the tail V_DS sits in the knee of the device. Fix: self-cascode tails (a linear-region bottom device of NBT or PBS units under a wide weak-inversion top device), which give three to four times the output resistance at 0.3 to 0.5 V.
