@@ -4,8 +4,7 @@
 .param code=16
 
 Vvdd vdd 0 dc {vdd}
-.include tb/clock.spice
-Xclk clk_s chop_clock amp={vdd}
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0

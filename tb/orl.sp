@@ -15,8 +15,7 @@
 .param iraw=0
 Iraw xdut.dl 0 dc {iraw}
 Vvdd vdd 0 dc {vdd}
-.include tb/clock.spice
-Xclk clk_s chop_clock amp={vdd}
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 6u 0 6.01u {vdd})
 Ven chop_en 0 pwl(0 {vdd} 28u {vdd} 28.01u 0)
 Vhold hold_ph 0 pwl(0 {phb*vdd} 33u {phb*vdd} 33.01u {vdd})

@@ -8,8 +8,7 @@
 * ileak into each integrator's virtual ground (a leakage a thousand times the junctions'),
 * chopped until 60 us; then held in phase A, in phase B at 20 mV and in phase B at zero
 Vvdd vdd 0 dc {vdd}
-.include tb/clock.spice
-Xclk clk_s chop_clock amp={vdd}
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 6u 0 6.01u {vdd})
 Ven chop_en 0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
 Vhold hold_ph 0 pwl(0 0 65u 0 65.01u {vdd})

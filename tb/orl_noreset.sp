@@ -7,8 +7,7 @@
 * wherever the ramp leaves them; chopped at 20 mV until 90 us, then held in phase A, in
 * phase B at 20 mV and in phase B at zero input
 Vvdd vdd 0 pwl(0 0 1u 0 11u {vdd})
-.include tb/clock.spice
-Xclk clk_s chop_clock amp={vdd}
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n vdd dc 0
 Veng eng 0 pwl(0 1 90u 1 90.01u 0)
 Ben chop_en 0 v = v(vdd)*v(eng)

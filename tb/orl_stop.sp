@@ -9,8 +9,7 @@
 * and in phase B. Each level is read 3 us after a small disturbance or 5.5 us after a step.
 * The clock gate changes only while the clock is at the level it stops at.
 Vvdd vdd 0 dc {vdd}
-.include tb/clock.spice
-Xclkp clkp chop_clock amp=1
+Vclkp clkp 0 pulse(0 1 0 1n 1n 499n 1u)
 Vcg cg 0 pwl(0 1 24.75u 1 24.76u 0 35.75u 0 35.76u 1 42.25u 1 42.26u 0 53.25u 0 53.26u 1)
 Vcf cf 0 pwl(0 0 42.25u 0 42.26u 1 53.25u 1 53.26u 0)
 Bclk clk_s 0 v = {vdd}*(v(clkp)*v(cg) + v(cf))

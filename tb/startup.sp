@@ -6,8 +6,7 @@
 
 * ramp=0: supply up from the start (reference run); ramp=1: 0 V until 2 us, full at 12 us
 Vvdd vdd 0 pwl(0 {vdd*(1-ramp)} 2u {vdd*(1-ramp)} 12u {vdd})
-.include tb/clock.spice
-Xclk clk_s chop_clock amp={vdd}
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Vrst rst_n 0 pwl(0 0 {1u+12u*ramp} 0 {1.01u+12u*ramp} {vdd})
 Ven chop_en 0 dc {vdd}
 Vhold hold_ph 0 dc 0

@@ -23,15 +23,15 @@ With trtol=1 kept, the chop edges set the time step and the step limit between t
 
 The trim search now takes all its codes from one transient. The first code waits 22 us for the offset loop to settle from reset, and each later code is set on the trim pins while the run is paused, then gets 5 us to settle, a 4 us window, the input step and the other window (16 us in place of a fresh 33 us run). On the schematic at tt over the ten samples the fifteen runs at tt (ten samples, three temperatures, two supplies) chose the codes of the separate runs and their trimmed gains agreed within 0.002 %; each run took 88 to 182 s, against 173 to 300 s for the same runs at a 5 ns limit with separate transients in the last CI run, with other runs sharing the machine in both.
 
-The chopped benches have since moved to trtol=3 with a clock that holds the steps short after each edge (next section).
+A trial of trtol=3 with breakpoints after the clock edges lost periods in a whole run; see the next section.
 
-## CI time: the chopped benches' clock, tolerance and gain windows
+## CI time: tolerance, clock breakpoints and gain windows
 
-**trtol=1 set the run time.** Most of CI's time is chopped transients, and each chop edge sets a run of short time steps. Scratch copies of the offset bench's run at tt on nominal devices (`signoff sim ... offset --corner tt`, then `ngspice -b` with `set ngbehavior=hsa`; other runs shared the machine):
+**trtol=1 sets the run time.** Most of CI's time is chopped transients, and each chop edge sets a run of short time steps. Scratch copies of the offset bench's run at tt on nominal devices (`signoff sim ... offset --corner tt`, then `ngspice -b` with `set ngbehavior=hsa`; other runs shared the machine):
 
 | setting | PH | transient iterations | offset (uV) | gain |
 |---|---|---|---|---|
-| trtol=1, pulse clock (before) | chopped | 46 445 | −27.478 | 20.3727 |
+| trtol=1, pulse clock (kept) | chopped | 46 445 | −27.478 | 20.3727 |
 | trtol=7, pulse clock | stalled, no edge | 6 936 | none | none |
 | trtol=5, pulse clock | stalled, one edge | 7 774 | none | none |
 | trtol=3, pulse clock | chopped | 29 000 | −27.577 | 20.3721 |
@@ -42,14 +42,18 @@ The chopped benches have since moved to trtol=3 with a clock that holds the step
 
 KLU in place of Sparse 1.3 took the same iterations and 4 % less time. Device evaluation, not the matrix, sets the cost.
 
-**Why the flip-flops stall, and the fix.** After a clock edge the next source breakpoint is 499 ns away, so with a loose tolerance ngspice takes long steps across the few hundred picoseconds in which a kit flip-flop's latch regenerates, and the integration damps the regeneration. The chopped benches' clock (`tb/clock.spice`) now has extra points on its flat parts 0.2, 0.5, 1, 2, 4, 8 and 16 ns after each edge. Each point is a breakpoint and caps the step at a tenth of the gap to the next, so the steps stay short while the flip-flops switch, whatever the tolerance. Breakpoints alone did not allow trtol=7: there the cmrr bench read 89.83 dB against 88.23 dB at trtol=1 at tt, and the orl bench gave no figure. So the configuration sets trtol=3 with the new clock. Without the breakpoints, trtol=3 had lost one period in one of thirty PH-check runs (table above).
+**Breakpoints after the clock edges, with trtol=3: not kept.** After a clock edge the next source breakpoint is 499 ns away, so with a loose tolerance ngspice takes long steps across the few hundred picoseconds in which a kit flip-flop's latch regenerates. A trial clock had extra points on its flat parts 0.2, 0.5, 1, 2, 4, 8 and 16 ns after each edge, so that each point, as a breakpoint, capped the step at a tenth of the gap to the next.
 
-At tt on nominal devices, trtol=3 with the new clock and the old windows gave these changes against trtol=1 (`signoff sim` of every chopped bench):
+At trtol=7 with that clock, the cmrr bench read 89.83 dB against 88.23 dB at trtol=1 at tt, and the orl bench gave no figure. At trtol=3 with that clock, at tt on nominal devices, the figures stayed close to trtol=1's:
 - the chopped gain moved by 0.001 %, the offset by 0.02 uV and the orl figures by under 0.01 mV;
-- cmrr read 87.71 dB against 88.23 dB (a shift of −12.36 uV against −11.63 uV);
-- ripple read 2.90 mVpp against 2.86 mVpp.
+- cmrr read 87.71 dB against 88.23 dB;
+- run times fell to 0.64 to 0.78 of trtol=1's.
 
-Run times fell to 0.64 to 0.78 of trtol=1's (offset 122 s against 156 s, orl_stop 365 s against 566 s).
+The whole sign-off run of that setting, though (`signoff run -j 6`, on the circuits of 80aca15), lost figures:
+- In one trim run (tt, sample 1), PH skipped a period (9 rising edges in 10 us).
+- In six of thirty orl sample runs (tt sample 1, fast_hot samples 2, 4, 6, 8, 10), RUN stayed high through the holds after CHOP_EN fell (1.88 to 1.99 V between 30 and 41 us). CHOP_EN falls at 28 us, on a clock edge, inside the sampling window of chop_ctrl's synchronizer, which is the likely cause; the flip-flops' inner nodes were not saved, so this is not confirmed. The same runs at trtol=1 in the last CI run gave their figures.
+
+So the configuration keeps trtol=1 and the pulse clock. A faster setting needs every asynchronous bench edge placed away from the clock edges and a full run without a lost period. The 1 us reset release of the chopped benches and the orl bench's CHOP_EN and HOLD_PH edges all fall on clock edges today.
 
 **Gain windows 3 us after the step read low.** The period means of OUT after the function bench's 40 mV input step (nominal devices, step at 26.1 us) were:
 
@@ -62,7 +66,7 @@ The step is about 810 mV, so the old window (2.9 to 6.9 us after the step) read 
 
 The offset bench uses its gain only to refer OUT to the input, so its second window stays 2.9 to 4.9 us after the step (about 0.3 % of the gain at slow_cold, 0.4 uV at −120 uV). The cmrr bench's common-mode step left about 12 uV at OUT 3 to 4 us after it at slow_cold. After that, OUT carried a pattern with a 3 us period of about ±10 uV. So its second window stays 3 us after the step and 4 periods long, and only the first window and the start moved.
 
-**orl_stop stays at a 5 ns step.** The stand-in circuit of the orl_stop bench's test now draws its stop windows from a source, so that their edges are breakpoints; with that, its known answers held at a 50 ns step as well. On the whole circuit at tt, though, a 50 ns step left RUNE low after the first restart (−0.05 V at 39 us), and the bench gave no figure. The bench keeps its 5 ns limit.
+**orl_stop stays at a 5 ns step.** The stand-in circuit of the orl_stop bench's test now draws its stop windows from a source, so that their edges are breakpoints; with that, its known answers held at a 50 ns step as well. On the whole circuit at tt (trtol=3 with the trial clock), though, a 50 ns step left RUNE low after the first restart (−0.05 V at 39 us), and the bench gave no figure. The bench keeps its 5 ns limit.
 
 **Held nonlinearity sweep.** In the linearity bench, every DC point fell back to gmin stepping, even with 50 nV steps, and with itl2 up to 2000, KLU, a larger abstol, vntol or reltol, rshunt, or chop_ctrl, chop_drv, orl, fb_div or the choppers replaced by ideal parts. A 111-point sweep took about 20 minutes at tt with other runs sharing the machine. The cause is not found. The sweep now steps 1 mV (56 points a phase), which halves the time. At tt, the 5 mV steps of a trial read 0.00272 % against 0.00297 % at 0.5 mV.
 
