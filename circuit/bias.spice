@@ -20,7 +20,13 @@ XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=4 nf=1 ad=18.56 as=18.56 pd=
 * 67 mV over corners, temperature and supply, and the supply change lands on the cascode
 XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
-XMPC2 PBC PBC YC VDD sky130_fd_pr__pfet_01v8 W=1.25 L=0.7 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 5.6 uA/sq: V_SG above the cascode's by the fold V_SD
+* PBC diode: 36 units W=1.5 L=0.7, six in series by six in parallel (sigma(V_T) about 1 mV)
+XMPC2_1 PC1 PBC YC VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ unit W=1.5: fold and cascode margins alike at slow_cold
+XMPC2_2 PC2 PBC PC1 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+XMPC2_3 PC3 PBC PC2 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+XMPC2_4 PC4 PBC PC3 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+XMPC2_5 PC5 PBC PC4 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+XMPC2_6 PBC PBC PC5 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
 * NBC: level at which the gm_in tail regulators hold the bottom devices' drains.
 * An NBT unit follows a diode at 11 times its density, so NBC is the NBT unit's
 * V_DSAT + 70 mV whatever the corner; R only sets the follower's current. NBG
