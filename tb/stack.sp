@@ -201,17 +201,25 @@ end
 alter @vph[dc] = 0
 alter @gsv[gain] = 1m
 
-* a copy off its branch current sits at another operating point: no margin then
-if ($fail = 0) & ($s_cur lt 1)
+* The fold, cascode, switch and MA figures are read from the blocks' own
+* devices. A copy off its branch current sits at another operating point, so
+* the copies' figures are left out then and their rows fail as not measured.
+* With mismatch every copy differs from its device, and the sample rows use
+* only the blocks' own figures.
+if $fail = 0
   echo "margin_fold_mv = $s_fold"
   echo "margin_cascode_mv = $s_casc"
   echo "switch_drop_mv = $s_sw"
-  echo "margin_m6_mv = $s_m6"
-  echo "margin_m34_mv = $s_m34"
-  echo "margin_m12_mv = $s_m12"
-  echo "margin_replica_mv = $s_rep"
   echo "margin_ma_mv = $s_ma"
-  echo "m5_ratio = $s_r5"
+  if $s_cur lt 1
+    echo "margin_m6_mv = $s_m6"
+    echo "margin_m34_mv = $s_m34"
+    echo "margin_m12_mv = $s_m12"
+    echo "margin_replica_mv = $s_rep"
+    echo "m5_ratio = $s_r5"
+  else
+    echo "stack: no copy figures, a copy is off its branch current"
+  end
 else
   echo "margin_fold_mv = failed"
 end

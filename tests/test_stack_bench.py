@@ -95,6 +95,8 @@ def test_no_margin_from_a_misplaced_copy(kit, tmp_path):
     def swap(body):
         return [line.replace("XQM1 qx1 qb 0 0", "XQM1 qx1 qa 0 0") for line in body]
     figures = run_bench(tmp_path, edit=swap)
-    assert figures.get("margin_fold_mv") == "failed"
-    assert "margin_m12_mv" not in figures
+    for name in ("margin_m6_mv", "margin_m34_mv", "margin_m12_mv", "margin_replica_mv", "m5_ratio"):
+        assert name not in figures, name
     assert number(figures, "copy_current_err_pct") > 1
+    # the blocks' own devices still give their figures
+    assert number(figures, "margin_fold_mv") > 0
