@@ -16,11 +16,13 @@ XMPQ PBQ PBS VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=4 nf=1 ad=5.22 as=5.22 pd=36
 XMNQ PBQ PBQ VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for a 0.3% match
 XMNO PBO PBQ VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMNQ
 XMPO PBO PBO VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=4 nf=1 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ PBO unit: 0.31 uA/sq, load saturates at 0.2 V; area for out_stage's current match
-* PBC: fold replica in triode under a dense cascode replica; fold V_SD at V_DSAT + 52 to
-* 67 mV over corners, temperature and supply, and the supply change lands on the cascode
+* PBC: fold replica in triode under a dense cascode replica. The fold V_SD sits at its
+* V_DSAT + 53 to 72 mV over corners, temperature and supply, and the supply change lands
+* on the cascode.
 XMNC PBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA
 XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ two fold units at 5 uA, triode
-* PBC diode: 36 units W=1.5 L=0.7, six in series by six in parallel (sigma(V_T) about 1 mV)
+* PBC diode, 36 units of W=1.5 L=0.7, six in series by six in parallel. The array keeps
+* sigma(V_T) near 1 mV, and as a stack it needs a wider unit than a single device would.
 XMPC2_1 PC1 PBC YC VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ unit W=1.5: fold and cascode margins alike at slow_cold
 XMPC2_2 PC2 PBC PC1 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
 XMPC2_3 PC3 PBC PC2 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32

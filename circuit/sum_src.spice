@@ -13,7 +13,7 @@ XMCR CR PBC DR VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92 pd=
 * top output chopper, PMOS only: near V_G the NMOS of a gate has no drive.
 * Each node meets one switch turning off and a matched one turning on at every
 * transition, so their gate charges cancel there.
-XSAL CL OAB G VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ 10 mV at slow_cold; W=30 put C_d at CL over 100 fF
+XSAL CL OAB G VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ 10 mV at slow_cold (W=30 puts C_d at CL above 100 fF)
 XSAR CR OAB GR VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
 XSBL CL OBB GR VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
 XSBR CR OBB G VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16

@@ -273,12 +273,12 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
      - The stack bench fed DL, DR and X1, X2 from ideal 34 uA and 40 uA sources, so its rows passed where the circuit missed. At slow_cold the whole circuit had a fold-source margin of 48.6 mV against the bench's 52.5 mV.
      - serious
      - The stack bench now takes its branch currents from the real gm_in (inputs at the common mode), gm_fb (inputs at VREF) and orl (in reset), with ammeters on gm_fb's drains for the copies' current check. It then read 48.6 mV, as the whole circuit did. A PBC diode of W=1.2 moved about 3 mV from the cascode to the fold source (fold 51.4 mV, cascode 50.9 mV), but it raised the gain at code 16 at tt from +1.85 % to +2.07 % in the clean-clone CI run, against ±2 %, so it was reverted to W=1.25.
-     - Stack rows at every corner, 0, 27 and 100 °C, 1.62 and 1.98 V: the bench is fixed; the fold margin at 0 °C and 1.62 V is 48.6 mV at slow_cold, 49.0 mV at tt and 49.2 mV at fast_hot (stack_margin_fold, listed); the cascode keeps 54.1 mV at slow_cold.
+     - Stack rows at every corner, 0, 27 and 100 °C, 1.62 and 1.98 V: the bench is fixed; the fold margin at 0 °C and 1.62 V is 48.6 mV at slow_cold, 49.0 mV at tt and 49.2 mV at fast_hot (stack_margin_fold, listed); the cascode keeps 54.1 mV at slow_cold. After D10's change the fold margin is 52.8 mV and the row is met.
    * - D10
      - The PBC diode (W=1.25 L=0.7) has σ(V_T) of about 6.3 mV, and the fold and cascode margins share about 102 mV at slow_cold. About a third of samples would take one of them below 50 mV. The stack rows run on nominal devices only.
      - serious
-     - Not fixed in this change: a diode of about 40 equal units (σ near 1 mV) and the stack rows over the fixed-seed samples.
-     - Listed (stack_margin_samples).
+     - The diode is now 36 equal units (W=1.5 L=0.7, six in series by six in parallel, σ(V_T) near 1 mV), and the top switches went from W=20 to W=26, which gives the pair about 3 mV more room. The lower fold loss raised the untrimmed gain, so the divider was re-centred two steps (code 16 0.88 % lower). Rows stack_margin_fold_samples and stack_margin_cascode_samples judge both margins over ten fixed-seed samples at slow_cold, 0 °C, 1.62 V, which adds ten stack runs to CI (about 20 s each on an idle core). The stack bench prints the blocks' own margins in a mismatch run, where its copies of sum_mirror's devices are 1.4 to 9.3 % off their currents.
+     - ``signoff sim`` of the stack bench, schematic: fold 52.8 mV and cascode 52.4 mV at slow_cold, 0 °C, 1.62 V on nominal devices, and every stack row met at 0, 27 and 100 °C, 1.62 and 1.98 V at the three corners but mirror_transfer_in_drift. Over the ten samples the fold margin is 47.1 to 56.7 mV and the cascode margin 47.8 to 54.3 mV, five samples below 50 mV on one of them. The diode no longer dominates: the PBC sink's current through the dense diode (1.9 mV per %), V_G and the fold V_DSAT do. The sample rows are listed. function_typical +1.41 % at tt (+1.85 % before). On the cross corners the array moves the split by 12 mV between sf and fs (D14).
    * - D11
      - V_SO − V_B in the whole circuit is −0.47, −1.12 and +0.89 mV at tt, slow_cold and fast_hot (−1.39 mV at sf, 0 °C, 1.62 V), against +0.10, −0.10 and +0.32 mV in the sum_mirror bench. M1 carries the fold current less gm_in's tail and the orl plus gm_fb's tail, while MA carries seven PBO sinks; at 18 to 20 uV/mV that is −9 to +18 uV of offset.
      - moderate
@@ -288,7 +288,7 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
      - The gain drift at slow_cold is over the plan's budget. The held gain falls 0.92 % from the trim point (ss, 27 °C, 1.8 V) to slow_cold and 1.38 % on sf. Terms: x1/x2 −0.34 % (−0.63 % on sf) against ±0.2 %, stack losses −0.28 % against ±0.3 %, gm_fb's source-node time constant 2.09 to 2.96 ns (0.35 %) against ±0.1 %, and about −0.3 % not assigned.
      - serious
      - Not fixed: gm_fb's tail needs headroom at 1.62 V, and the time constants at gm_in's and gm_fb's source nodes need the same cascode type and density so that they track.
-     - Rows gain_trimmed and gain_trimmed_supply at slow_cold: −1.34 % at 0 °C and 1.62 V (listed with three recorded attempts).
+     - Rows gain_trimmed and gain_trimmed_supply at slow_cold: −1.37 % at 0 °C and 1.62 V after D10's change (−1.34 % before), listed with three recorded attempts.
    * - D13
      - The stack branch's whole-circuit figures (function −3.36 %, trimmed gain −4.59 %, nonlinearity 0.495 %) were measured before gm_fb's change was merged, and the design notes blamed gm_fb with figures that its own change had replaced.
      - moderate
@@ -297,8 +297,8 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
    * - D14
      - The top-switch drop is 21.2 to 28.8 mV at sf, 0 °C, 1.62 V against 20 mV (22.0 mV in the whole circuit).
      - moderate
-     - Not fixed: W=30 switches (about 19 mV), with C_d and the charge per transition checked again.
-     - Crossing run of the stack bench (doc/crossings.md). Listed (crossings_misses).
+     - In part: W=26 switches. W=30 put C_d at CL at 101.4 fF at slow_cold against 100 fF, and W=26 gives 98.3 fF and +0.07 to +0.14 fC per transition (sum_mirror bench, three corners).
+     - Crossing run of the stack bench at sf_cold_1v62: drop 17.4 to 22.6 mV, above 20 mV at 1.98 V. The same run found the fold margin at 48.5 mV on sf and the cascode margin at 33.9 mV on fs at 0 °C, 1.62 V, because the 36-unit PBC diode of D10 tracks process skew less well than the single device (design notes). Listed (crossings_misses).
    * - D15
      - At sf, 0 °C, 1.62 V, held in phase A, the nonlinearity is about 0.115 % of full scale (four-point estimate); gm_fb's tail cascode is 29 mV from its edge at 50 mV of input.
      - moderate

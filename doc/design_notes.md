@@ -373,3 +373,78 @@ The summing-stack figures above were measured before gm_fb's change was merged. 
 **Trimmed gain at slow_cold.** The trim runs at ss, 27 °C and 1.8 V, and the code is then held. On the merged circuit (PBC diode at W=1.25, `signoff sim signoff/thasense.toml trim --corner slow_cold`) the nominal trimmed gain error was −1.34% at 0 °C and 1.62 V, −0.55% at 27 °C and 1.62 V, +0.04% at 100 °C and 1.62 V and −0.09% at 0 °C and 1.98 V; over the ten samples at 0 °C and 1.62 V it was −1.56 to −1.10%. So the loss is the low supply at low temperature. Three sizings were recorded for this row: revision 2's first cut (−6.9%, PMOS cascode in triode), the summing stack re-sized alone (−4.59%, gm_fb's tail out of saturation at 1.62 V) and both stacks re-sized (−1.34%). The held gain at slow_cold is 0.92% below the ss trim point, and the chopped gain loses a further 0.35% through the lag term. The held part splits into x1/x2 (−0.34%, gm_fb's tail conductance at 1.62 V), the summing-stack losses (−0.28%, the fold source 50 mV above its V_DSAT) and about −0.3% not yet assigned; the lag part is gm_fb's source-node time constant, 2.09 ns at the trim point and 2.96 ns at slow_cold, against 1 ns in the plan. Both need more headroom for gm_fb's tail at 1.62 V than 1.25 V at its source allows with the locked degeneration rows (transconductor notes above), so the row stays listed with this figure.
 
 **Chopped offset at slow_cold.** In the sign-off run of the slow-corner circuit the offset was −124.4 to −7.1 uV at slow_cold over the ten samples (eight outside ±50 uV), against −50.1 to −7.5 uV at tt and −39.0 to −5.7 uV at fast_hot, so about −65 uV at slow_cold is systematic. Part of it is the level of SO against B in the whole circuit: −1.12 mV at slow_cold (review D11), where the sum_mirror bench with ideal transconductor currents shows −0.10 mV, because M1 and out_stage's input device MA take their currents from different mixes of bias units. At 18 to 20 uV per mV that accounts for about −22 uV. The rest is not traced yet, and no sizing attempt has been made on this row at slow_cold.
+
+## Fold source, PBC diode and top switches at slow_cold (sum_src, bias PBC, fb_div)
+
+At slow_cold, 0 °C and 1.62 V the fold source and the PMOS cascode share about 102 mV of margin between VDD and CL, and CL sits at V_G plus the top-switch drop. The PBC diode decides how that margin is split. With the W=1.25 L=0.7 diode the fold source had 48.6 mV (49.0 mV at tt, 49.2 mV at fast_hot) and the cascode 54.1 mV, and the diode's own σ(V_T) of about 6.3 mV moved the split by as much again (design review D10). Two things were changed. The diode is now an array of 36 equal units, and the top output-chopper switches are wider, which gives the pair more room.
+
+**PBC diode.** The units (W=1.5 L=0.7) form six series levels of six parallel fingers, so the array has the unit's W/L and 36 times its area (σ(V_T) near 1 mV). A series stack acts as a long device, and its V_SG is higher than a single unit's at the same W/L, so the unit had to be retuned: six by six of the old W=1.25 unit gave the fold source 67.0 mV and left the cascode 38.3 mV. The unit width sets the split steeply, about 5 mV of fold margin per 0.1 um at slow_cold (W=1.45 gave 55.5 and 49.6 mV, W=1.5 gives 52.8 and 52.4 mV).
+
+**Top switches.** W=30 took the drop at slow_cold, 0 °C, 1.62 V from 13.3 to 9.0 mV, but the switched drain capacitance at CL rose from 93.2 to 101.4 fF at slow_cold against 100 fF (sum_mirror bench), with +0.154 fC per transition. W=26 gives a drop of 10.4 mV there and 98.3 fF.
+
+**Middle-code gain.** A lower fold loss raises the untrimmed gain. At tt, 27 °C, 1.8 V the operating point gave the fold source 60.9 mV against 55.1 mV, and ε_DL (estimated as the fold g_ds over the cascode g_m) fell by 0.41 %, so the chopped gain at code 16 would have moved from +1.85 % to about +2.25 %, past the ±2 % of function_typical. We re-centred the divider instead of giving the margin back. Code 16 now takes a tap two steps higher in β (`SHIFT = 2` in the generator), so every code's gain is 0.88 % lower than before, and the trim range about 20 V/V is −7.26 % to +5.99 %. The steps are unchanged (fb_div bench, 0.405 to 0.461 % at every corner). The divider's grid can only be moved in whole steps. One main unit more or less moves it by about 0.15 of a step, so a useful fractional move needs about seven units and leaves the range lopsided.
+
+The sizing attempts, from scratch copies of the stack bench's deck (operating point in phase A, slow_cold, 0 °C, 1.62 V, schematic, nominal devices unless named):
+
+| attempt | change | fold / cascode (mV) | result |
+|---|---|---|---|
+| 1 | diode six by six of W=1.25, switches W=30 | 67.0 / 38.3 | the stack's V_SG is higher than the single unit's, cascode short |
+| 2 | diode unit W=1.5, switches W=30 | 52.9 / 53.7 | C_d at CL 101.4 fF at slow_cold against 100 fF (sum_mirror bench), failed |
+| 3 | cascode W=60 L=0.42 (same density, less drain area), switches W=30, diode unit W=1.6 | 53.6 / 51.7 | the shorter cascode has a higher V_DSAT and the pair 1.4 mV less room, rejected |
+| 4 | PBC sink at 7.5 uA, diode unit W=4 to 8, switches W=30 | 53.9 / 52.7 to 12.7 / 99.8 | the fold margin's rise from 0 °C, 1.62 V to 100 °C, 1.98 V fell from 12.8 mV (unit W=4) to 0.8 mV (W=8), but at W=8 the margin is 12.7 mV. No mix kept both, not pursued |
+| 5 | diode unit W=1.5, switches W=26 | 52.8 / 52.4 | kept |
+| 6 | as 5, the PBC sink as 16 units, two in series | 42.6 / 63.8 | sink current about 5 % lower, and the fold margin over ten seeds spread over 8 mV against 10 mV for attempt 5, not worth a retune |
+
+**Mismatch.** The diode is no longer the main term. Over the ten fixed-seed samples at slow_cold, 0 °C, 1.62 V the fold margin was 47.1 to 56.7 mV and the cascode margin 47.8 to 54.3 mV, and five samples took one of them below 50 mV (`signoff sim signoff/thasense.toml stack --corner slow_cold --at temp=0 --at vdd=1.62 --samples 10`). The diode runs at a high density, so 1 % more current in the PBC sink moves 1.9 mV from the cascode to the fold source, and the sum of the two margins moves by 7 to 10 mV between samples with V_G, the fold V_DSAT and the switch drop. The old diode with W=20 switches gave 42.3 to 55.2 mV and 42.2 to 60.4 mV over five seeds in the scratch deck. So the sample rows stay listed, and a fix needs more headroom for the pair at 1.62 V than the switches can give.
+
+**Bench under mismatch.** The stack bench printed no figure in a mismatch run, because its copies of sum_mirror's devices carry their own mismatch and were 1.4 to 9.3 % off their branch currents, and the copy check then withheld every margin. The fold, cascode, switch and MA figures come from the blocks' own devices, so the bench now prints them whenever the operating point holds and leaves out only the copies' figures when a copy is off.
+
+**Results.** `signoff sim signoff/thasense.toml stack --corner slow_cold,tt,fast_hot --at temp=0,27,100 --at vdd=1.62,1.98` (18 conditions at each corner, schematic, nominal devices), before on the merged circuit and after:
+
+| row | before | after | where (after) | limit |
+|---|---|---|---|---|
+| stack_margin_fold | 48.6 mV | 52.8 mV | slow_cold, 0 °C, 1.62 V | ≥ 50 |
+| stack_margin_cascode | 54.1 mV | 52.4 mV | slow_cold, 0 °C, 1.62 V | ≥ 50 |
+| stack_switch_drop | 19.3 mV | 15.0 mV | slow_cold, 100 °C, 1.98 V | ≤ 20 |
+| eps_drift | −0.38 % | −0.30 % (−0.2991) | slow_cold, 0 °C, 1.62 V | ±0.3 |
+| mirror_transfer_in_drift | −0.51 %, +0.43 % | −0.43 %, +0.33 % | slow_cold, 0 °C, 1.62 V and 100 °C, 1.98 V | ±0.3, missed |
+| mirror_transfer_fb_drift | +0.25 % | +0.25 % | slow_cold, 100 °C, 1.62 V | ±0.3 |
+
+The other stack rows are within 1 mV of their old figures (M1 71.9 mV, MA 64.8 mV, M3 to M4C 80.2 mV, V_DS5/V_DSAT5 0.61 at worst). xfer_in's drift is ε_DL, whose spread from 0 °C, 1.62 V to 100 °C, 1.98 V fell from 0.89 to 0.72 % at slow_cold. It is now outside ±0.3 % at three conditions (slow_cold, 0 °C, 1.62 V and 100 °C, 1.98 V, and tt, 0 °C, 1.62 V at −0.33 %).
+
+The rest, schematic, nominal devices, PH chopping in every chopped run (11 edges in each window):
+
+| figure | before | after | run |
+|---|---|---|---|
+| function_typical, tt | +1.85 % | +1.41 % (+1.05 % at 1.62 V, +1.56 % at 1.98 V) | `function --corner tt` |
+| function, slow_cold | +0.34 % (+1.61 % at 1.98 V) | −0.12 % (+1.09 % at 1.98 V) | `function --corner slow_cold,fast_hot` |
+| function, fast_hot | | +1.71 % (+1.44 % at 1.62 V) | as above |
+| C_d at CL, slow_cold | 93.2 fF | 98.3 fF | `sum_mirror --corner slow_cold,tt,fast_hot` |
+| charge per transition | +0.07 fC (slow_cold) | +0.07 to +0.14 fC | as above |
+| tau at DL, slow_cold / tt | 1.23 / 1.02 ns | 1.20 / 0.97 ns | as above |
+| phase margin, loop gain, slow_cold | 86.5°, 85.9 dB | 86.4°, 86.1 dB | `stability startup --corner slow_cold` |
+| start-up, slow_cold | 3 us | 3 us | as above |
+| held nonlinearity, slow_cold, phase A and B | 0.045 % | 0.0454 %, both phases | `linearity --corner slow_cold` |
+| chopped offset, slow_cold, nominal | −57.5 uV | −60.1 uV | `offset --corner slow_cold --samples 0`, before on commit 80aca15 |
+
+The "before" figures of function at slow_cold, the stability rows, start-up and nonlinearity are from the sign-off run of the merged circuit, tau at DL at tt from the summing-stack note above, and the others from runs of commit 80aca15 made for this note.
+
+**Offset at slow_cold.** The nominal chopped offset at slow_cold moved from −57.5 to −60.1 uV, so it is 2.6 uV worse. Two more nominal runs split it. With the new diode and divider and the old W=20 switches it read −61.4 uV, and with the new diode and switches and the old divider −60.1 uV. The PBC diode change (the higher fold margin) adds about 4 uV, the wider switches take back about 1.3 uV, and the divider has no part in it. The mechanism has not been traced. The offset row is listed already (about −65 uV systematic at slow_cold over the samples).
+
+**Trimmed gain.** `signoff sim signoff/thasense.toml trim --corner slow_cold` and `--corner fast_hot`, schematic, nominal devices:
+
+| condition | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|
+| code, gain at the trim point | 12, 19.992 | 13, 19.969 | | 12, 19.976 |
+| 0 °C (1.62 V at slow_cold, 1.98 V at fast_hot) | −1.34 % | −1.37 % | | −0.24 % |
+| 27 °C | −0.55 % | −0.64 % | | −0.01 % |
+| 100 °C | +0.04 % | −0.16 % | | −0.01 % |
+| 1.62 V (corner's temperature) | −1.34 % | −1.37 % | +0.17 % | −0.27 % |
+| 1.98 V (corner's temperature) | −0.09 % | −0.18 % | +0.47 % | −0.01 % |
+
+At tt (`trim --corner tt`) the trim took code 13 with 20.026 at the trim point, and the trimmed gain was −0.13 % at 0 °C, +0.13 % at 27 °C, +0.23 % at 100 °C, −0.23 % at 1.62 V and +0.27 % at 1.98 V, against −0.19 to +0.47 % and −0.26 and +0.29 % on the supply before.
+
+The slow_cold "before" code and trim-point gain are from a run of the old circuit at 0 °C (`trim --corner slow_cold --at temp=0` on commit 80aca15), the other "before" figures from the sign-off run of the merged circuit. The trimmed gain's fall from the ss trim point to 0 °C, 1.62 V shrank from 1.30 to 1.22 %, but the nearest code now sits 0.16 % below 20 V/V at the trim point against 0.04 % before, so the listed figure at 0 °C moved from −1.34 to −1.37 % and the other slow_cold figures by −0.09 to −0.20 %. Every slow_cold and fast_hot figure but the listed one at 0 °C, 1.62 V is within ±0.65 %. The residual at the trim point moves by up to half a step with any change of the gain at ss, and the divider cannot place its grid finer than a step (above), so this was not tuned.
+
+**Cross corners.** The array does not track process skew as the single diode did. `signoff sim tb/crossings.toml stack --corner sf_cold_1v62,fs_cold_1v62` (each row's own sweep of temperature and supply at the crossing's process) gave at 0 °C, 1.62 V a fold margin of 48.5 mV on sf and a cascode margin of 33.9 mV on fs, where the single W=1.25 diode with the same switches holds the fold source at 48.4 to 49.0 mV on ss, sf and fs and leaves the cascode 46.6 mV on fs (scratch operating points). So the array's fold margin moves by 12 mV between sf and fs. Units of the cascode's L=0.5 in the same six by six array moved it by 6 mV (fold 37.8, 39.2 and 33.4 mV on ss, fs and sf at unit W=1.0, scratch), and three levels of twelve narrow units (W=0.45 to 0.55) put the fold source out of saturation. The cross corners are not in CI, and this stands in the crossing misses. The top-switch drop on sf is now 17.4 to 22.6 mV (21.2 to 28.8 mV before), still above 20 mV at 1.98 V. The stack bench's operating point still does not converge at fs, 100 °C, 1.98 V.
+
