@@ -12,12 +12,15 @@ Vdiff vdiff 0 pwl(0 0 26u 0 26.1u 20m)
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.ph)
+save v(out) v(vdd) v(xdut.ph) v(xdut.so) v(xdut.b)
 * windows open 21 us after reset, once the offset-reduction loop has settled
 tran 50n 33u
 * chopped, Vin = 0 and 20 mV
 meas tran out_zero avg v(out) from=22u to=26u
 meas tran out_step avg v(out) from=29u to=33u
+* SO against B at zero input: out_stage's level against the summing mirror's
+let so_b = v(xdut.so) - v(xdut.b)
+meas tran so_b_zero avg so_b from=22u to=26u
 set ph_from = 22u
 set ph_to = 33u
 set ph_periods = 11
@@ -27,6 +30,8 @@ if ph_chops & (out_step > out_zero)
   let vos_uv = (out_zero - 0.3)/gain*1e6
   echo "vos_uv = $&vos_uv"
   echo "gain = $&gain"
+  let v_so_b_mv = so_b_zero*1000
+  echo "v_so_b_mv = $&v_so_b_mv"
 else
   echo "offset: no figure, PH did not chop or the output averages were not measured"
 end

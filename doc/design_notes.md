@@ -373,3 +373,30 @@ The summing-stack figures above were measured before gm_fb's change was merged. 
 **Trimmed gain at slow_cold.** The trim runs at ss, 27 °C and 1.8 V, and the code is then held. On the merged circuit (PBC diode at W=1.25, `signoff sim signoff/thasense.toml trim --corner slow_cold`) the nominal trimmed gain error was −1.34% at 0 °C and 1.62 V, −0.55% at 27 °C and 1.62 V, +0.04% at 100 °C and 1.62 V and −0.09% at 0 °C and 1.98 V; over the ten samples at 0 °C and 1.62 V it was −1.56 to −1.10%. So the loss is the low supply at low temperature. Three sizings were recorded for this row: revision 2's first cut (−6.9%, PMOS cascode in triode), the summing stack re-sized alone (−4.59%, gm_fb's tail out of saturation at 1.62 V) and both stacks re-sized (−1.34%). The held gain at slow_cold is 0.92% below the ss trim point, and the chopped gain loses a further 0.35% through the lag term. The held part splits into x1/x2 (−0.34%, gm_fb's tail conductance at 1.62 V), the summing-stack losses (−0.28%, the fold source 50 mV above its V_DSAT) and about −0.3% not yet assigned; the lag part is gm_fb's source-node time constant, 2.09 ns at the trim point and 2.96 ns at slow_cold, against 1 ns in the plan. Both need more headroom for gm_fb's tail at 1.62 V than 1.25 V at its source allows with the locked degeneration rows (transconductor notes above), so the row stays listed with this figure.
 
 **Chopped offset at slow_cold.** In the sign-off run of the slow-corner circuit the offset was −124.4 to −7.1 uV at slow_cold over the ten samples (eight outside ±50 uV), against −50.1 to −7.5 uV at tt and −39.0 to −5.7 uV at fast_hot, so about −65 uV at slow_cold is systematic. Part of it is the level of SO against B in the whole circuit: −1.12 mV at slow_cold (review D11), where the sum_mirror bench with ideal transconductor currents shows −0.10 mV, because M1 and out_stage's input device MA take their currents from different mixes of bias units. At 18 to 20 uV per mV that accounts for about −22 uV. The rest is not traced yet, and no sizing attempt has been made on this row at slow_cold.
+
+## Chopped offset at slow_cold: trace, and out_stage's input against B (out_stage, sum_mirror)
+
+**Trace.** Scratch copies of the offset bench's deck at slow_cold (ss, 1.62 V, 0 °C, nominal devices, the deck and `.spiceinit` that `signoff sim signoff/thasense.toml offset --corner slow_cold --samples 0` leaves), one block replaced at a time, plain ngspice, PH with eleven rising edges in every window. The offset-reduction loop was frozen by holding its RUN input low after reset; the switches were ngspice switches without charge; the ideal out_stage input was a transconductance of 0.2 mS from V_SO − V_B into N, with MA's gate left on SO as a load.
+
+| change | offset (uV) | V_SO − V_B (mV) | V_GR − V_G (mV) |
+|---|---|---|---|
+| none (`signoff sim` gave −57.52 uV) | −57.5 | −1.133 | −1.131 |
+| offset-reduction loop frozen at its reset state | −50.8 | −1.133 | −1.131 |
+| ideal input chopper (1 kΩ switches) | −54.6 | −1.133 | −1.131 |
+| ideal feedback chopper (300 Ω switches) | −48.3 | −1.133 | −1.132 |
+| ideal output chopper, both halves (350 Ω top, 1 kΩ bottom) | −54.0 | −1.135 | −1.133 |
+| ideal out_stage input (SO held at B) | −21.4 | +0.003 | +0.004 |
+
+The level of SO against B gives −36 uV, not −22 uV: V_GR − V_G follows V_SO − V_B one for one, so both terms of the fit (about 18 and 14 uV/mV) count. The rest, about −21 uV, splits into the feedback chopper (−9 uV), the offset-reduction loop (−7 uV), the output chopper (−3.5 uV) and the input chopper (−3 uV). In the reset state (the operating point at the start of the transient) V_SO − V_B agrees with the chopped average within 0.001 mV, so operating points were used to size the fix. M1 carried 68.9 uA there and MA 67.4 uA.
+
+**Out_stage's input against B (review D11).** MA's current came from seven N-sink currents (two PBO units), M1's from the fold units less gm_in's tails and the orl plus gm_fb's tails, so their ratio moved with corner. Copying that mix into out_stage would still leave each copy's errors and the orl's and the cascodes' share. Fix: a second input device MB, with its gate on B (a new port of sum_mirror and out_stage), at MA's density and V_DS (its cascode MBC at MAC's density on NB), sets the N sink through a PMOS diode MPE at MPD's density, one finger MPF and an NMOS mirror MNE, MNS. N balances when MA carries 7/3 of MB's current, that is at V_SO = V_B, whatever M1 carries. Two things set the systematic rest: the PMOS fingers' V_SD (MPE runs at MPD's density, so SE sits at SD within 0.1 mV) and MPF's drain against MPM's (MNE and MNS at W/L 8 put NE within 15 mV of N, against 180 mV at W=8 L=8, where V_SO − V_B read −0.51 mV). The offset bench now prints V_SO − V_B over its zero-input window, and the project row circuit_so_level holds it within ±1 mV on nominal devices at the three corners (the architecture's "Signal path" asks for about 1 mV).
+
+| attempt | change | V_SO − V_B, nominal, tt / slow_cold / fast_hot (mV) | offset at slow_cold, nominal and 10 samples |
+|---|---|---|---|
+| before | MA from seven N-sink currents | −0.47 / −1.13 / +0.89 | −57.5 uV; −124.4 to −7.1 uV (sign-off run), 8 outside |
+| 1 | MB (W=21 L=1, three of MA's seven W=7 L=1 fingers), MPE W=48 L=2, MPF W=16 L=2, MNE and MNS W=32 L=4 | −0.06 / −0.10 / −0.03 | −24.4 uV; −131.8 to +61.4 uV, 4 outside; V_SO − V_B −2.87 to +2.47 mV (σ 1.74 mV) |
+| 2 | as 1 with more area: MA W=70 L=2 (fourteen W=5 L=2 fingers, M1's current at V_B), MB W=30 L=2 (six of them), MPM and MPF W=32 L=4 (an MPD finger's W/L at four times the area), MNE and MNS W=64 L=8 | +0.01 / −0.04 / +0.03 | −21.1 uV; −95.0 to +37.3 uV, 2 outside; V_SO − V_B −1.80 to +1.61 mV (σ 1.12 mV) |
+
+**Why attempt 1 spread more than before.** Over attempt 1's ten samples the offset fitted −23.5 uV + 34.3 uV/mV·(V_SO − V_B) within 9.6 uV rms, so the fix removed the systematic level but its random part (σ 1.74 mV) was larger than the old one. In the worst sample (2, −2.87 mV) the operating point gave the current ratios: MPD:MPM −0.70 %, MPE:MPF +1.17 %, MNS:MNE −0.20 %, together −2.07 % of MA's current, which at MA's gm/I of 15.8 /V is −1.3 mV; MA against MB gave the rest. The kit's V_T mismatch is 3.36 mV·um (nfet) and 5.86 mV·um (pfet) over √(W·L) of each instance, so the single W=16 L=2 PMOS fingers (1.0 mV each, about 1 % of current at their gm/I of 10 /V) and MB at 21 um² (0.73 mV) set most of it. Attempt 2 gives those devices area at the same W/L. MPD and MPM stay at L=2 and L=4: MPD's gate is the pole of the path from SO to N, and four times its area would bring that pole (now near 80 MHz) below the crossing of the local loop through the 1 pF Miller capacitor (about 25 MHz). MA at L=2 carried 43 % more current at W=98 than at W=49 L=1, so its W came down to 70.
+
+**Attempt 2 against the row.** Its ten samples fitted −21.5 uV + 34.4 uV/mV·(V_SO − V_B) within 9.3 uV rms. The row is still missed at slow_cold. With the fit's slope, ±50 uV over ten samples needs the random V_SO − V_B near 0.3 mV rms, and the −21 uV of systematic (the feedback chopper, the offset-reduction loop and the two other choppers, from the trace) taken out as well. Every further step of area in MB, MPE or MA costs either B-path current (MB's density is M1's, so its current grows with its area) or capacitance at SO and SD. The row stays listed.
