@@ -389,14 +389,37 @@ The summing-stack figures above were measured before gm_fb's change was merged. 
 
 The level of SO against B gives −36 uV, not −22 uV: V_GR − V_G follows V_SO − V_B one for one, so both terms of the fit (about 18 and 14 uV/mV) count. The rest, about −21 uV, splits into the feedback chopper (−9 uV), the offset-reduction loop (−7 uV), the output chopper (−3.5 uV) and the input chopper (−3 uV). In the reset state (the operating point at the start of the transient) V_SO − V_B agrees with the chopped average within 0.001 mV, so operating points were used to size the fix. M1 carried 68.9 uA there and MA 67.4 uA.
 
-**Out_stage's input against B (review D11).** MA's current came from seven N-sink currents (two PBO units), M1's from the fold units less gm_in's tails and the orl plus gm_fb's tails, so their ratio moved with corner. Copying that mix into out_stage would still leave each copy's errors and the orl's and the cascodes' share. Fix: a second input device MB, with its gate on B (a new port of sum_mirror and out_stage), at MA's density and V_DS (its cascode MBC at MAC's density on NB), sets the N sink through a PMOS diode MPE at MPD's density, one finger MPF and an NMOS mirror MNE, MNS. N balances when MA carries 7/3 of MB's current, that is at V_SO = V_B, whatever M1 carries. Two things set the systematic rest: the PMOS fingers' V_SD (MPE runs at MPD's density, so SE sits at SD within 0.1 mV) and MPF's drain against MPM's (MNE and MNS at W/L 8 put NE within 15 mV of N, against 180 mV at W=8 L=8, where V_SO − V_B read −0.51 mV). The offset bench now prints V_SO − V_B over its zero-input window, and the project row circuit_so_level holds it within ±1 mV on nominal devices at the three corners (the architecture's "Signal path" asks for about 1 mV).
+**Out_stage's input against B (review D11).** MA's current came from seven N-sink currents (two PBO units), M1's from the fold units less gm_in's tails and the orl plus gm_fb's tails, so their ratio moved with corner. Copying that mix into out_stage would still leave each copy's errors and the orl's and the cascodes' share. Fix: a second input device MB, with its gate on B (a new port of sum_mirror and out_stage), at MA's density and V_DS (its cascode MBC at MAC's density on NB), sets the N sink through a PMOS diode MPE at MPD's density, one finger MPF and an NMOS mirror MNE, MNS. N balances when MA carries 7/3 of MB's current, that is at V_SO = V_B, whatever M1 carries. Two things set the systematic rest: the PMOS fingers' V_SD (MPE runs at MPD's density, so SE sits at SD within 0.1 mV) and MPF's drain against MPM's (MNE and MNS at W/L 8 put NE within 15 mV of N, against 180 mV at W=8 L=8, where V_SO − V_B read −0.51 mV). The offset bench now prints V_SO − V_B over its zero-input window, and the project row circuit_so_level holds it within ±1 mV on nominal devices at the three corners (thasense architecture, "Signal path", asks for about 1 mV).
 
 | attempt | change | V_SO − V_B, nominal, tt / slow_cold / fast_hot (mV) | offset at slow_cold, nominal and 10 samples |
 |---|---|---|---|
 | before | MA from seven N-sink currents | −0.47 / −1.13 / +0.89 | −57.5 uV; −124.4 to −7.1 uV (sign-off run), 8 outside |
-| 1 | MB (W=21 L=1, three of MA's seven W=7 L=1 fingers), MPE W=48 L=2, MPF W=16 L=2, MNE and MNS W=32 L=4 | −0.06 / −0.10 / −0.03 | −24.4 uV; −131.8 to +61.4 uV, 4 outside; V_SO − V_B −2.87 to +2.47 mV (σ 1.74 mV) |
+| 1 | MA W=49 L=1 in seven fingers, MB W=21 L=1 (three of them), MPE W=48 L=2, MPF W=16 L=2, MNE and MNS W=32 L=4 | −0.06 / −0.10 / −0.03 | −24.4 uV; −131.8 to +61.4 uV, 4 outside; V_SO − V_B −2.87 to +2.47 mV (σ 1.74 mV) |
 | 2 | as 1 with more area: MA W=70 L=2 (fourteen W=5 L=2 fingers, M1's current at V_B), MB W=30 L=2 (six of them), MPM and MPF W=32 L=4 (an MPD finger's W/L at four times the area), MNE and MNS W=64 L=8 | +0.01 / −0.04 / +0.03 | −21.1 uV; −95.0 to +37.3 uV, 2 outside; V_SO − V_B −1.80 to +1.61 mV (σ 1.12 mV) |
 
-**Why attempt 1 spread more than before.** Over attempt 1's ten samples the offset fitted −23.5 uV + 34.3 uV/mV·(V_SO − V_B) within 9.6 uV rms, so the fix removed the systematic level but its random part (σ 1.74 mV) was larger than the old one. In the worst sample (2, −2.87 mV) the operating point gave the current ratios: MPD:MPM −0.70 %, MPE:MPF +1.17 %, MNS:MNE −0.20 %, together −2.07 % of MA's current, which at MA's gm/I of 15.8 /V is −1.3 mV; MA against MB gave the rest. The kit's V_T mismatch is 3.36 mV·um (nfet) and 5.86 mV·um (pfet) over √(W·L) of each instance, so the single W=16 L=2 PMOS fingers (1.0 mV each, about 1 % of current at their gm/I of 10 /V) and MB at 21 um² (0.73 mV) set most of it. Attempt 2 gives those devices area at the same W/L. MPD and MPM stay at L=2 and L=4: MPD's gate is the pole of the path from SO to N, and four times its area would bring that pole (now near 80 MHz) below the crossing of the local loop through the 1 pF Miller capacitor (about 25 MHz). MA at L=2 carried 43 % more current at W=98 than at W=49 L=1, so its W came down to 70.
+**Why attempt 1 spread more than before.** Over attempt 1's ten samples the offset fitted −23.5 uV + 34.3 uV/mV·(V_SO − V_B) within 9.6 uV rms, so the fix removed the systematic level but its random part (σ 1.74 mV) was larger than the old one. In the worst sample (2, −2.87 mV) the operating point gave the current ratios: MPD:MPM −0.70 %, MPE:MPF +1.17 %, MNS:MNE −0.20 %, together −2.07 % of MA's current, which at MA's gm/I of 15.8 /V is −1.3 mV; MA against MB gave the rest. The kit's V_T mismatch is 3.36 mV·um (nfet) and 5.86 mV·um (pfet) over √(W·L) of each instance, so the single W=16 L=2 PMOS fingers (1.0 mV each, about 1 % of current at their gm/I of 10 /V) and MB at 21 um² (0.73 mV) set most of it. Attempt 2 gives those devices area at the same W/L. MPD and MPM stay at L=2 and L=4: MPD's gate is the pole of the path from SO to N, and four times its area would bring that pole (near 80 MHz by estimate) close to the crossing of the local loop through the 1 pF Miller capacitor (about 25 MHz by estimate). MA at L=2 carried 43 % more current at W=98 than at W=49 L=1, so its W came down to 70.
 
-**Attempt 2 against the row.** Its ten samples fitted −21.5 uV + 34.4 uV/mV·(V_SO − V_B) within 9.3 uV rms. The row is still missed at slow_cold. With the fit's slope, ±50 uV over ten samples needs the random V_SO − V_B near 0.3 mV rms, and the −21 uV of systematic (the feedback chopper, the offset-reduction loop and the two other choppers, from the trace) taken out as well. Every further step of area in MB, MPE or MA costs either B-path current (MB's density is M1's, so its current grows with its area) or capacitance at SO and SD. The row stays listed.
+**Attempt 2 at the three corners.** `signoff sim signoff/thasense.toml offset --corner slow_cold --samples 10 -j 2` and `--corner tt,fast_hot --samples 10 -j 2` on commit 36f2686, schematic, PH with eleven rising edges in every run:
+
+| corner | offset, nominal (uV) | offset, 10 samples (uV) | V_SO − V_B, nominal; σ over samples (mV) | fit over the samples |
+|---|---|---|---|---|
+| tt | −20.8 (−27.5 before) | −44.0 to +0.2, all inside (−50.1 to −7.5 before) | +0.012; 1.12 | −21.3 uV + 11.8 uV/mV, 3.1 uV rms |
+| slow_cold | −21.1 (−57.5 before) | −95.0 to +37.3, 2 outside (−124.4 to −7.1 before) | −0.039; 1.12 | −21.5 uV + 34.4 uV/mV, 9.3 uV rms |
+| fast_hot | −28.1 (−22.2 before) | −44.9 to −12.0, all inside (−39.0 to −5.7 before) | +0.034; 1.12 | −28.7 uV + 8.7 uV/mV, 2.8 uV rms |
+
+The level costs three to four times as much at slow_cold as at the other corners. R_SO there is 1.85 MΩ against 6.9 and 9.5 MΩ at tt and fast_hot (sum_mirror bench), which points to the conductances at SO through which V_SO − V_B and V_GR − V_G act: the cascodes at 1.62 V and 0 °C sit 50 to 60 mV from their edges.
+
+**Attempt 2 against the row.** Its ten samples fitted −21.5 uV + 34.4 uV/mV·(V_SO − V_B) within 9.3 uV rms. The row is still missed at slow_cold. With the fit's slope and ten samples inside ±50 uV at about two sigma, the random V_SO − V_B has to come down to about 0.3 mV rms while the −21 uV of systematic (the feedback chopper, the offset-reduction loop and the two other choppers, from the trace) stays, or to about 0.65 mV rms once that is taken out. Every further step of area in MB, MPE or MA costs either B-path current (MB's density is M1's, so its current grows with its area) or capacitance at SO and SD. The row stays listed.
+
+**Other rows on attempt 2.** `signoff sim` on commit 36f2686, schematic, nominal devices, PH chopping in every chopped run. "Before" is the last sign-off figure where one was at hand; the rest were not run again on the old circuit.
+
+| row (limit) | before | attempt 2 |
+|---|---|---|
+| function_typical, tt (±2 %) | +1.85 % | +1.865 % |
+| function_supply, tt, 1.62 and 1.98 V (±5 %) | | +1.476, +2.030 % |
+| power, tt (≤ 1.0 mW) | | 0.926 mW (MB and the N-sink path add about 40 uA) |
+| cmrr, tt / slow_cold / fast_hot (≥ 80 dB) | | 88.6 / 85.5 / 89.5 dB |
+| phase margin and loop gain, slow_cold | 86.5°, 85.9 dB | 85.5°, 84.4 dB |
+| output_chopper_charge (±0.3 fC) | | +0.032 to +0.061 fC |
+| switched drain capacitance, CL and CR / D3 and D4 (≤ 100 fF) | | 93.2 / 27.6 fF worst |
+| mirror_so_level_zero, sum_mirror bench (±1 mV) | | −0.035 to +0.066 mV |
