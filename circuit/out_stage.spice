@@ -11,13 +11,13 @@ XC VDD VSS SO OUT PBO N N B out_stage_core
 * when MA carries 7/3 of MB's current, i.e. at V_SO = V_B whatever M1's current.
 * L=2 for area: at W/L 35 it carries M1's current at V_B.
 XMA SA SO VSS VSS sky130_fd_pr__nfet_01v8 W=70 L=2 nf=14 ad=10.15 as=11.6 pd=78.12 ps=89.28 $ 140 um2: 0.28 mV V_T sigma
-XMAC SD NB SA SA sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=104.9 ps=125.8 $ holds MA's V_DS near V_X
+XMAC SD NB SA SA sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=20 ad=29 as=31.9 pd=209.8 ps=230.76 $ low V_GS: MA at L=2 needs 73 mV of margin (43 mV at W=100)
 XMPD SD SD VDD VDD sky130_fd_pr__pfet_01v8 W=112 L=2 nf=7 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 7 fingers: 7 N-sink currents in MA
 XMPM N SD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ an MPD finger's W/L at 4x area, for the match; MPF repeats it
 
 * reference side: MB at V_B, its PMOS diode at MPD's density, one finger into the N sink
 XMB SB B VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ad=4.35 as=5.8 pd=34.8 ps=46.4 $ six MA fingers, 3/7 of MA
-XMBC SE NB SB SB sky130_fd_pr__nfet_01v8 W=42 L=0.5 nf=3 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ MAC's density: MB's V_DS is MA's
+XMBC SE NB SB SB sky130_fd_pr__nfet_01v8 W=84 L=0.5 nf=6 ad=16.24 as=18.27 pd=120.9 ps=135.3 $ MAC's density: MB's V_DS is MA's
 XMPE SE SE VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=2 nf=3 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ three MPD fingers: V_SG as MPD's
 XMPF NE SE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as MPM
 XMNE NE NE VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ W/L 8: V_NE near V_N, so MPF's V_SD is MPM's
