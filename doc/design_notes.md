@@ -428,6 +428,6 @@ The level costs three to four times as much at slow_cold as at the other corners
 | out_stage gain (≥ 48 dB), input shift (±5 mV) | | 77.6 to 78.5 dB, −0.14 mV worst |
 | inner-loop margin (≥ 55°) | | 78.0° to 83.6° |
 
-**MA's margin at L=2.** The stack bench (`signoff sim signoff/thasense.toml stack --corner slow_cold --at temp=0 --at vdd=1.62`) read stack_margin_out_input at 43.0 mV on commit 36f2686, against 64.8 mV before: MA at L=2 has a larger V_DSAT at the same current, and MAC (W=100) held its drain where MA at L=1 needed it. Fix: MAC at W=200 and MBC at W=84 (MAC's density), whose lower V_GS raises SA; MA then has 73.0 mV and MAC 116 mV at slow_cold, 0 °C, 1.62 V. The other stack rows read as before (fold 48.6 mV, eps_drift −0.379 %, mirror_transfer_in_drift −0.514 %, all listed). On nominal devices at slow_cold the offset moved from −21.1 to −20.9 uV and V_SO − V_B from −0.039 to −0.028 mV; the phase margin is 85.8° with 84.5 dB of loop gain, out_stage's gain 78.7 dB and the inner-loop margin 82.6°. The ten-sample runs above were not repeated with the wider cascodes.
+**MA's margin at L=2.** The stack bench (`signoff sim signoff/thasense.toml stack --corner slow_cold --at temp=0 --at vdd=1.62`) read stack_margin_out_input at 43.0 mV on commit 36f2686, against 64.8 mV before: MA at L=2 has a larger V_DSAT at the same current, and MAC (W=100) held its drain where MA at L=1 needed it. Fix: MAC at W=200 and MBC at W=84 (MAC's density), whose lower V_GS raises SA; MA then has 73.0 mV and MAC 116 mV at slow_cold, 0 °C, 1.62 V. The other stack rows read as before (fold 48.6 mV, eps_drift −0.379 %, mirror_transfer_in_drift −0.514 %, all listed). On nominal devices (`signoff sim ... offset --corner tt,slow_cold,fast_hot --samples 0`, commit b7acee7) the offset is −20.9, −20.9 and −28.1 uV at tt, slow_cold and fast_hot (−20.8, −21.1 and −28.1 uV before the change) and V_SO − V_B +0.021, −0.028 and +0.042 mV; function_typical is +1.863 %; the phase margin is 85.8° with 84.5 dB of loop gain, out_stage's gain 78.7 dB and the inner-loop margin 82.6°. The ten-sample runs above were not repeated with the wider cascodes.
 
 function_typical rose by about 0.015 % (not traced; the row keeps 0.135 % of margin). CMRR was run on nominal devices only. Operating points of the whole circuit at slow_cold from five starting guesses (none, every listed node low, every one high, alternating, OUT and N high; 39 nodes of the summing path, out_stage, bias and orl) reached the same state: OUT 0.29996 V, V_SO − V_B −0.0394 mV, N 0.6550 V, within 10 nV. MB's path has no loop of its own: B comes from the summing mirror, NB from the PBO units, so nothing in it can hold itself off.
