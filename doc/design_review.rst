@@ -309,5 +309,10 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
      - minor
      - Rewritten from the sign-off run of the merged circuit.
      - ``signoff/pending``. Fixed.
+   * - D17
+     - The function bench and the trim search read the second gain level from 2.9 us after the input step, while the step still had 1.06 mV of about 810 mV left at tt and 4.2 mV at slow_cold over the first period. The gains they printed were 0.04 % low at tt and 0.16 % low at slow_cold (period means after the step, design notes, CI time).
+     - moderate
+     - The second window now opens 5.9 us after the step (0.07 mV left at slow_cold), for function, function_typical, function_supply and every trim row. The offset bench keeps 2.9 us, because there the gain only refers OUT to the input.
+     - Rows function, function_typical, function_supply, gain_trimmed, gain_trimmed_supply and gain_trimmed_typical. Fixed.
 
 The reviewer found no start-up failure or second operating point: three operating points at slow_cold from all-low, all-high and mixed starting guesses reached the same state, the start-up bench settled in 3 us, and with M1 off gm_fb's current flows back through M3 and M3C into B and turns M1 on. M5 stays linear (V_DS5/V_DSAT5 0.58 to 0.61 at tt, slow_cold, fast_hot, sf and fs), M3C's mismatch moves only Y3, and the new bias replicas add less mismatch to V_SO − V_B than the units they replace. Not checked in the review: chopped offset and trimmed gain with mismatch on the merged circuit, the charge per transition with mismatch, the pole at Y3, start-up at fast_hot and at the crossings, and anything extracted.
