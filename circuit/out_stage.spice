@@ -1,31 +1,24 @@
-* out_stage: class A, NMOS input compared with B, nested Miller compensation
-.subckt out_stage VDD VSS SO OUT PBO B
-XC VDD VSS SO OUT PBO N N B out_stage_core
+* out_stage: class A, NMOS input at M1's density, nested Miller compensation
+.subckt out_stage VDD VSS SO OUT PBO
+XC VDD VSS SO OUT PBO N N out_stage_core
 .ends out_stage
 
 * the stage with MO's gate (NG) apart from the node that drives it (N), so that
 * a bench can break the inner loop there; out_stage ties the two
-.subckt out_stage_core VDD VSS SO OUT PBO N NG B
+.subckt out_stage_core VDD VSS SO OUT PBO N NG
 
-* input device MA at SO against its 3/7 copy MB at B, both at one V_DS. N balances
-* when MA carries 7/3 of MB's current, i.e. at V_SO = V_B whatever M1's current.
-* L=2 for area: at W/L 35 it carries M1's current at V_B.
-XMA SA SO VSS VSS sky130_fd_pr__nfet_01v8 W=70 L=2 nf=14 ad=10.15 as=11.6 pd=78.12 ps=89.28 $ 140 um2: 0.28 mV V_T sigma
-XMAC SD NB SA SA sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=20 ad=29 as=31.9 pd=209.8 ps=230.76 $ low V_GS: MA at L=2 needs 73 mV of margin (43 mV at W=100)
-XMPD SD SD VDD VDD sky130_fd_pr__pfet_01v8 W=112 L=2 nf=7 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 7 fingers: 7 N-sink currents in MA
-XMPM N SD VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ an MPD finger's W/L at 4x area, for the match; MPF repeats it
+* input device: a copy of M1 at its current, so SO rests at V_B. Its current
+* is set by the bias (7 N-sink currents), not by the load, so V_GS stays put over
+* the output range.
+XMA SA SO VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96 $ a copy of M1 at M1's current
+XMAC SD NB SA SA sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=104.9 ps=125.8 $ holds MA's V_DS near V_X
+XMPD SD SD VDD VDD sky130_fd_pr__pfet_01v8 W=112 L=2 nf=7 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 7 fingers: MA carries 7 N-sink currents, M1's 70 uA
+XMPM N SD VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one MPD finger
 
-* reference side: MB at V_B, its PMOS diode at MPD's density, one finger into the N sink
-XMB SB B VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=6 ad=4.35 as=5.8 pd=34.8 ps=46.4 $ six MA fingers, 3/7 of MA
-XMBC SE NB SB SB sky130_fd_pr__nfet_01v8 W=84 L=0.5 nf=6 ad=16.24 as=18.27 pd=120.9 ps=135.3 $ MAC's density: MB's V_DS is MA's
-XMPE SE SE VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=2 nf=3 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ three MPD fingers: V_SG as MPD's
-XMPF NE SE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as MPM
-XMNE NE NE VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ W/L 8: V_NE near V_N, so MPF's V_SD is MPM's
-XMNS N NE VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as XMNE
-
-* cascode bias from two PBO units
-XMPB NB PBO VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=4 nf=2 ad=18.56 as=37.12 pd=129.16 ps=258.32 $ two PBO units, 10 uA
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets NB, MAC and MBC gates
+* N sink from two PBO units; its diode also biases the input cascode
+XMPB NB PBO VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=4 nf=2 ad=18.56 as=37.12 pd=129.16 ps=258.32 $ two PBO units, 10 uA; area for a 0.5% match
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.25 uA/sq, area for a 0.3% match
+XMNS N NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMNB
 
 * output device and load
 XMO OUT NG VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=104.9 ps=125.8 $ 0.3 uA/sq: V_DSAT below 0.1 V; gm/C_L above 20 MHz

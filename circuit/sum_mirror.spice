@@ -1,6 +1,6 @@
 * sum_mirror: self-biased NMOS cascode summing mirror, replica composite, bottom output chopper
-* 34 uA in each summing branch, 74 uA in M1 and M2 (28 and 68 uA at slow_cold); B, M1's gate, is a port for out_stage's reference device
-.subckt sum_mirror VDD VSS G GR SO EL ER OA OAB OB OBB B
+* 34 uA in each summing branch, 74 uA in M1 and M2 (28 and 68 uA at slow_cold)
+.subckt sum_mirror VDD VSS G GR SO EL ER OA OAB OB OBB
 
 * composite input device; M6 in its own p-well at A (no body effect in V_G), M5 in a p-well at B.
 * M5 is held in the linear region: at 0.7 of M6's W/L its V_DS is about

@@ -19,10 +19,10 @@ xgmfb VDD YP YN EL ER PBS PBT gm_fb
 
 * summing stage
 xsrc VDD DL DR G GR PBS PBC OA OAB OB OBB sum_src
-xmir VDD VSS G GR SO EL ER OA OAB OB OBB B sum_mirror
+xmir VDD VSS G GR SO EL ER OA OAB OB OBB sum_mirror
 
 * output stage
-xout VDD VSS SO OUT PBO B out_stage
+xout VDD VSS SO OUT PBO out_stage
 
 * offset-reduction loop
 xorl VDD VSS OUT DL DR PA PAB PB PBB RUN RST_N NBR orl

@@ -282,8 +282,8 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
    * - D11
      - V_SO − V_B in the whole circuit is −0.47, −1.12 and +0.89 mV at tt, slow_cold and fast_hot (−1.39 mV at sf, 0 °C, 1.62 V), against +0.10, −0.10 and +0.32 mV in the sum_mirror bench. M1 carries the fold current less gm_in's tail and the orl plus gm_fb's tail, while MA carries seven PBO sinks; at 18 to 20 uV/mV that is −9 to +18 uV of offset.
      - moderate
-     - Fixed another way: out_stage compares SO with B. A 3/7 copy of MA (MB, gate on B, a new port of sum_mirror and out_stage, at MA's density and V_DS) sets the N sink through a PMOS diode at MPD's density and an NMOS mirror, so N balances at V_SO = V_B whatever M1 carries. The offset bench prints V_SO − V_B at zero input, and the project row circuit_so_level holds it within ±1 mV (thasense architecture, "Signal path") on nominal devices at the three corners. Its random part is 1.1 mV rms over ten samples, against the plan's 0.5 mV.
-     - ``signoff sim signoff/thasense.toml offset --corner slow_cold --samples 10`` and ``--corner tt,fast_hot --samples 10`` on commit 36f2686, schematic, PH chopping in every run: V_SO − V_B on nominal devices +0.01, −0.04 and +0.03 mV at tt, slow_cold and fast_hot (−0.47, −1.12 and +0.89 mV before); offset −95.0 to +37.3 uV at slow_cold (row missed, listed), −44.0 to +0.2 uV (met) at tt and −44.9 to −12.0 uV (met) at fast_hot. MAC and MBC were then widened for MA's margin (commit b7acee7): nominal V_SO − V_B +0.021, −0.028 and +0.042 mV, offset −20.9, −20.9 and −28.1 uV; the ten-sample runs were not repeated. Fixed for the systematic part.
+     - Not fixed: MA's current from the same mix of units as M1's, and V_SO − V_B judged in a whole-circuit deck.
+     - Offset rows (listed).
    * - D12
      - The gain drift at slow_cold is over the plan's budget. The held gain falls 0.92 % from the trim point (ss, 27 °C, 1.8 V) to slow_cold and 1.38 % on sf. Terms: x1/x2 −0.34 % (−0.63 % on sf) against ±0.2 %, stack losses −0.28 % against ±0.3 %, gm_fb's source-node time constant 2.09 to 2.96 ns (0.35 %) against ±0.1 %, and about −0.3 % not assigned.
      - serious

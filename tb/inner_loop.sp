@@ -14,8 +14,8 @@ xdiv vdd vss out vref trim0 trim1 trim2 trim3 trim4 fb vrefs fb_div
 xchfb vdd vss fb vrefs yp yn pa pab pb pbb chop_fb
 xgmfb vdd yp yn el er pbs pbt gm_fb
 xsrc vdd dl dr g gr pbs pbc oa oab ob obb sum_src
-xmir vdd vss g gr so el er oa oab ob obb b sum_mirror
-xout vdd vss so out pbo n ng b out_stage_core
+xmir vdd vss g gr so el er oa oab ob obb sum_mirror
+xout vdd vss so out pbo n ng out_stage_core
 xorl vdd vss out dl dr pa pab pb pbb run rst_n nbr orl
 .param code=16
 .param vi=1 ii=0 vin=20m

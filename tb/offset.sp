@@ -12,16 +12,13 @@ Vdiff vdiff 0 pwl(0 0 24u 0 24.1u 20m)
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.ph) v(xdut.so) v(xdut.b)
+save v(out) v(vdd) v(xdut.ph)
 * windows open 21 us after reset, once the offset-reduction loop has settled
 tran 50n 29u
 * chopped, Vin = 0 and 20 mV; the gain only refers OUT to the input, so 3 us after
 * the step (0.3% of it left at slow_cold) is enough
 meas tran out_zero avg v(out) from=22u to=24u
 meas tran out_step avg v(out) from=27u to=29u
-* SO against B at zero input: out_stage's level against the summing mirror's
-let so_b = v(xdut.so) - v(xdut.b)
-meas tran so_b_zero avg so_b from=22u to=24u
 set ph_from = 22u
 set ph_to = 29u
 set ph_periods = 7
@@ -31,8 +28,6 @@ if ph_chops & (out_step > out_zero)
   let vos_uv = (out_zero - 0.3)/gain*1e6
   echo "vos_uv = $&vos_uv"
   echo "gain = $&gain"
-  let v_so_b_mv = so_b_zero*1000
-  echo "v_so_b_mv = $&v_so_b_mv"
 else
   echo "offset: no figure, PH did not chop or the output averages were not measured"
 end

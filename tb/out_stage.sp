@@ -7,11 +7,7 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VREF vref 0 0.3
 XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
-XO vdd 0 so out pbo b out_stage
-
-* B as the summing mirror sets it: a copy of M1, diode-connected, at M1's 70 uA
-IB1 vdd b 70u
-XMB1 b b 0 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96
+XO vdd 0 so out pbo out_stage
 
 * load: 5 pF || 100 kOhm, feedback divider 100 kOhm to VREF
 RL out 0 100k

@@ -18,8 +18,8 @@ XD vdd 0 ph pa pab pb pbb oa oab ob obb chop_drv
 * device under test
 XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
 XS vdd dl dr g gr pbs pbc oa oab ob obb sum_src
-XM vdd 0 g gr so el er oa oab ob obb b sum_mirror
-XO vdd 0 so out pbo b out_stage
+XM vdd 0 g gr so el er oa oab ob obb sum_mirror
+XO vdd 0 so out pbo out_stage
 
 * The real neighbours set the branch currents: gm_in with both inputs at the
 * common mode, gm_fb with both at VREF (zero input, OUT at VREF), the orl held
@@ -60,7 +60,7 @@ BQG qg 0 V=v(g)
 BQGR qgr 0 V=v(gr)
 BQA qa 0 V=v(xm.a)
 BQAR qar 0 V=v(xm.ar)
-BQB qb 0 V=v(b)
+BQB qb 0 V=v(xm.b)
 BQSO qso 0 V=v(so)
 BQX1 qx1 0 V=v(el)
 BQX2 qx2 0 V=v(er)
@@ -163,7 +163,7 @@ while ph lt 2
   let mma = @m.xo.xc.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xc.xma.msky130_fd_pr__nfet_01v8[vdsat]
   let mmac = @m.xo.xc.xmac.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xc.xmac.msky130_fd_pr__nfet_01v8[vdsat]
   let l_ma = 1000*min(mma, mmac)
-  let r5a = (v(xm.a) - v(b))/@m.xqm5.msky130_fd_pr__nfet_01v8[vdsat]
+  let r5a = (v(xm.a) - v(xm.b))/@m.xqm5.msky130_fd_pr__nfet_01v8[vdsat]
   let r5b = (v(xm.ar) - v(so))/@m.xqm5r.msky130_fd_pr__nfet_01v8[vdsat]
   let l_r5 = max(r5a, r5b)
 
@@ -189,7 +189,7 @@ while ph lt 2
   let w = max($s_cur, l_cur)
   set s_cur = "$&w"
   if ph = 0
-    let w = 1000*(v(xm.a) - v(b))
+    let w = 1000*(v(xm.a) - v(xm.b))
     echo "v_ds5_mv = $&w"
     let w = 1000*v(el)
     echo "v_x_mv = $&w"

@@ -26,8 +26,8 @@ VOBB obb obbd 0
 * device under test
 XB vdd 0 ibias nbt nbc pbs pbt pbc pbo nbr bias
 XS vdd dl dr g gr pbs pbc oa oab ob obb sum_src
-XM vdd 0 g gr so el er oa oab ob obb b sum_mirror
-XO vdd 0 so out pbo b out_stage
+XM vdd 0 g gr so el er oa oab ob obb sum_mirror
+XO vdd 0 so out pbo out_stage
 
 * gm_in drains (sinks, 34 uA a side as gm_in draws at tt) and gm_fb drains (sources, 40 uA a side)
 IDL dl 0 dc 34u ac 0
@@ -63,10 +63,10 @@ EHCR ecr 0 xs.cr gr 1
 RHCR ecr fcr 1
 CHCR fcr 0 1e6
 GHCR xs.cr gr fcr 0 0
-EHD3 ed3 0 xm.d3 b 1
+EHD3 ed3 0 xm.d3 xm.b 1
 RHD3 ed3 fd3 1
 CHD3 fd3 0 1e6
-GHD3 xm.d3 b fd3 0 0
+GHD3 xm.d3 xm.b fd3 0 0
 EHD4 ed4 0 xm.d4 so 1
 RHD4 ed4 fd4 1
 CHD4 fd4 0 1e6
@@ -108,7 +108,7 @@ end
 meas tran v_vdd avg v(vdd) from=1u to=2u
 meas tran v_g avg v(g) from=1u to=2u
 meas tran v_gr avg v(gr) from=1u to=2u
-meas tran v_b avg v(b) from=1u to=2u
+meas tran v_b avg v(xm.b) from=1u to=2u
 meas tran v_a avg v(xm.a) from=1u to=2u
 meas tran v_so avg v(so) from=1u to=2u
 meas tran v_x1 avg v(el) from=1u to=2u
@@ -317,7 +317,7 @@ while lev < 2
   end
   meas tran lv_g avg v(g) from=1u to=2u
   meas tran lv_gr avg v(gr) from=1u to=2u
-  meas tran lv_b avg v(b) from=1u to=2u
+  meas tran lv_b avg v(xm.b) from=1u to=2u
   meas tran lv_so avg v(so) from=1u to=2u
   meas tran lv_out avg v(out) from=1u to=2u
   let tend = time[length(time)-1]
