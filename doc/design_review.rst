@@ -282,7 +282,7 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
    * - D11
      - V_SO − V_B in the whole circuit is −0.47, −1.12 and +0.89 mV at tt, slow_cold and fast_hot (−1.39 mV at sf, 0 °C, 1.62 V), against +0.10, −0.10 and +0.32 mV in the sum_mirror bench. M1 carries the fold current less gm_in's tail and the orl plus gm_fb's tail, while MA carries seven PBO sinks; at 18 to 20 uV/mV that is −9 to +18 uV of offset.
      - moderate
-     - Not fixed: MA's current from the same mix of units as M1's, and V_SO − V_B judged in a whole-circuit deck.
+     - Not fixed. A comparison of SO with B in out_stage (a 3/7 copy of MA on B) brought V_SO − V_B within ±0.05 mV at the three corners and the offset at slow_cold to −54.9 to +7.5 uV, but it was taken out again: with it the stack bench's operating point did not converge at 100 °C (design notes; D18 to D23 review it).
      - Offset rows (listed).
    * - D12
      - The gain drift at slow_cold is over the plan's budget. The held gain falls 0.92 % from the trim point (ss, 27 °C, 1.8 V) to slow_cold and 1.38 % on sf. Terms: x1/x2 −0.34 % (−0.63 % on sf) against ±0.2 %, stack losses −0.28 % against ±0.3 %, gm_fb's source-node time constant 2.09 to 2.96 ns (0.35 %) against ±0.1 %, and about −0.3 % not assigned.
@@ -298,7 +298,7 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
      - The top-switch drop is 21.2 to 28.8 mV at sf, 0 °C, 1.62 V against 20 mV (22.0 mV in the whole circuit).
      - moderate
      - In part: W=26 switches. W=30 put C_d at CL at 101.4 fF at slow_cold against 100 fF, and W=26 gives 98.3 fF and +0.07 to +0.14 fC per transition (sum_mirror bench, three corners).
-     - Crossing run of the stack bench at sf_cold_1v62: drop 17.4 to 22.6 mV, above 20 mV at 1.98 V. The same run found the fold margin at 48.5 mV on sf and the cascode margin at 33.9 mV on fs at 0 °C, 1.62 V, because the 36-unit PBC diode of D10 tracks process skew less well than the single device (design notes). Listed (crossings_misses).
+     - Crossing run of the stack bench at sf_cold_1v62: drop 17.4 to 22.6 mV, above 20 mV at 1.98 V. The same run found the fold margin at 48.5 mV on sf and the cascode margin at 33.9 mV on fs at 0 °C, 1.62 V, with the 36-unit PBC diode of D10; the cause is V_G's rise on fs, which the PMOS-only replica does not follow (D19). Listed (crossings_misses).
    * - D15
      - At sf, 0 °C, 1.62 V, held in phase A, the nonlinearity is about 0.115 % of full scale (four-point estimate); gm_fb's tail cascode is 29 mV from its edge at 50 mV of input.
      - moderate
@@ -316,3 +316,52 @@ The slow-corner change re-sized the summing stack and both transconductors for 1
      - Rows function, function_typical, function_supply, gain_trimmed, gain_trimmed_supply and gain_trimmed_typical. Fixed.
 
 The reviewer found no start-up failure or second operating point: three operating points at slow_cold from all-low, all-high and mixed starting guesses reached the same state, the start-up bench settled in 3 us, and with M1 off gm_fb's current flows back through M3 and M3C into B and turns M1 on. M5 stays linear (V_DS5/V_DSAT5 0.58 to 0.61 at tt, slow_cold, fast_hot, sf and fs), M3C's mismatch moves only Y3, and the new bias replicas add less mismatch to V_SO − V_B than the units they replace. Not checked in the review: chopped offset and trimmed gain with mismatch on the merged circuit, the charge per transition with mismatch, the pole at Y3, start-up at fast_hot and at the crossings, and anything extracted.
+
+Review of the offset and fold-margin changes
+--------------------------------------------
+
+Three changes followed the slow-corner review: out_stage compares SO with B (a new port B of out_stage and sum_mirror, D11's fix), the PBC diode became 36 units with top switches of W=26 (D10, D14), and the divider's code 16 moved two steps up in β so that the untrimmed gain sits nearer 20 V/V. A reviewer who had no part in them read the specification, the plan and the changes, and ran scratch cases on the schematic (nominal devices, one run at a time).
+
+The first change was taken out of the circuit after this review: in the clean-clone CI run of the merge the stack bench's operating point did not converge at 100 °C with it (design notes, the section on out_stage's input against B). D18, D20, D22 (port B) and D23 concern that change, which stays in the repository's history; D19 and D21 concern the circuit as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - D18
+     - The random part of V_SO − V_B at slow_cold is about 1.1 mV rms over the ten samples (the D11 change's own run), against about 0.5 mV in the plan. out_stage's comparison chains four ratioed pairs (MA:MB, MPD:MPM, MPE:MPF, MNE:MNS); from the kit's matching coefficients they give about 0.84 mV rms at SO, most from MPE:MPF (0.50), MB (0.43) and MPD:MPM (0.41). At 34 uV per mV at slow_cold that alone is 29 to 38 uV rms of offset, so the offset row cannot pass at slow_cold at this area. circuit_so_level runs on nominal devices only.
+     - serious
+     - Not fixed: take out the MPE/MPF/MNE/MNS turn-around (MPM at three MPD fingers into N, sunk there by MBC and MB; about 0.69 mV rms and 20 uA less), check the inner loop again, and add a row on the spread of V_SO − V_B over the samples.
+     - Offset row at slow_cold (listed). The change is taken out; the spread of V_SO − V_B stays for its next form.
+   * - D19
+     - On fs at 0 °C and 1.62 V the PMOS cascode keeps 33.9 mV (54.6 mV at 27 °C). The 36-unit diode follows the cascode's V_SG within 4.0 mV over tt, ss, ff, sf and fs (11.6 mV for the old single device), so the cause is not the array: the fold and cascode split is referred to VDD by a PMOS-only replica, and V_G, set by the NMOS composite, rises 40 mV from 27 to 0 °C on fs. The design notes and D14 had given the array's tracking as the cause.
+     - moderate
+     - Diagnosis corrected in the design notes and D14. Not fixed: a PBC replica that follows V_G part-way, or headroom elsewhere; a single diode would bring back D10's mismatch.
+     - ``signoff sim tb/crossings.toml stack --corner fs_cold_1v62`` and a scratch DC comparison of diode and cascode at five corners (review runs, schematic, nominal devices). Listed (crossings_misses).
+   * - D20
+     - Overload recovery at fast_hot is slower: after an input sequence of 20, +120, −40 and 20 mV, OUT overshoots by 246 mV against 78 mV before the change and comes back inside 1 % about 1 us later. SO slews at −0.38 V/us against −0.50 V/us, because MA's 140 um² of gate (50 um² before) adds about 0.8 pF at SO. Nothing latches, and slow_cold recovers within 2 to 3 periods.
+     - minor
+     - Not fixed: no row covers recovery. The datasheet's settling figure after a full-scale step (model and datasheet work) will show it; a clamp of SO near B is the fix if the ADC needs it.
+     - Scratch overload decks of the review (schematic, nominal devices). No row; the change is taken out.
+   * - D21
+     - VREFS copies the FB path's resistance at code 16 only (15.0 units). At the codes that the trim picks (12 and 13) the tap's resistance is 15.4 units, and at code 31 it is 6.7 units. The offset at tt reads −21.1 uV at code 16, −21.5 uV at code 13 and −9.6 uV at code 31, so a part trimmed far from 16 has an offset that the row, run at code 16, does not see.
+     - minor
+     - Not fixed: match VREFS at the most used code, or run the offset row at the trimmed code.
+     - ``signoff sim signoff/thasense.toml offset --corner tt --at code=N`` for N = 0, 13, 16 and 31 (review runs, schematic, nominal). Listed (offset_at_code).
+   * - D22
+     - Departures from the architecture are not recorded: out_stage and sum_mirror had a new port B (out_stage compared SO with B; taken out again), and the divider's code 16 now sits two steps above β = 1/20. The README still called code 16 nominal, and the generator's text gives the shift as 0.88 % where its header says −0.86 %.
+     - minor
+     - The README's pin table and this table record the departures; the generator's text is left as it is until the model work reads it.
+     - README (pins and results). Fixed in part.
+   * - D23
+     - B and SO are now a sensitive pair between blocks (1 mV between them costs 20 to 34 uV of offset), and out_stage carries no wire estimate on B.
+     - minor
+     - For the drawn core: route B and SO as a shielded pair, with a B pin on sum_mirror.
+     - Layout work (listed under layout), if the comparison comes back.
+
+The reviewer found no latch, second DC state or start-up fault in the comparison of SO with B: OUT came back from both rails at slow_cold and fast_hot with PH chopping, start-up at fast_hot took 1 us, B carries gate capacitance only, the inner loop kept 77.3 to 91.5° over the three corners at OUT of 0.2, 0.7 and 1.3 V, the main loop 83.2° with 90.6 dB at fast_hot, and power at tt was 0.929 mW. V_SO − V_B at sf and fs, 0 °C, 1.62 V read +0.22 and −0.15 mV (−1.39 mV on sf before). The trim search takes β from the generator, so it follows the shift. Not checked in the review: anything with mismatch, the trim search, linearity, bandwidth, CMRR, noise, the sum_mirror bench after the change, start-up at slow_cold and with a slow supply ramp, reset and hold during operation, overload at sf and fs, and anything extracted.

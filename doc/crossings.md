@@ -104,3 +104,5 @@ The stack bench gave no figure at fs, 100 °C, 1.98 V: the operating point of th
 The slow-corner change removed the crossings' earlier misses of the summing stack: the switched drain capacitance (up to 757 fF at fs, 0 °C, 1.62 V before) and the output-chopper charge are now met at every crossing. What is left follows the slow PMOS at 0 °C and the low supply. gm_fb's tail leaves its margin at sf, 0 °C, 1.62 V (cascode 27.7 mV), which moves x1/x2 by −7 to −10%, and the top switches drop 22 to 29 mV on the slow PMOS. At fs the PMOS cascode keeps 42 mV at 0 °C and 1.62 V. The held nonlinearity at sf, 0 °C, 1.62 V was about 0.115% of full scale in a four-point scratch estimate of the review (the linearity bench is a whole-circuit bench and is not part of these runs).
 
 None of these is mended yet. They stand in the pending list under crossings_misses, with the output-chopper charge check and the stack bench's failed operating point.
+
+The tables above predate two later changes to the summing stack: the PBC diode as 36 units and top switches of W=26 (design review D10 and D14). The stack bench was run again on that circuit at sf and fs, 0 °C, 1.62 V only (`signoff sim tb/crossings.toml stack --corner sf_cold_1v62,fs_cold_1v62 --at temp=0 --at vdd=1.62`, schematic, nominal devices): fold margin 48.5 mV on sf, cascode margin 33.9 mV on fs, and a top-switch drop of 17.4 to 22.6 mV on sf. The diode array follows process skew less well than the single device did; a whole crossing run of the new circuit has not been made.

@@ -493,5 +493,64 @@ At tt (`trim --corner tt`) the trim took code 13 with 20.026 at the trim point, 
 
 The slow_cold "before" code and trim-point gain are from a run of the old circuit at 0 °C (`trim --corner slow_cold --at temp=0` on commit 80aca15), the other "before" figures from the sign-off run of the merged circuit. The trimmed gain's fall from the ss trim point to 0 °C, 1.62 V shrank from 1.30 to 1.22 %, but the nearest code now sits 0.16 % below 20 V/V at the trim point against 0.04 % before, so the listed figure at 0 °C moved from −1.34 to −1.37 % and the other slow_cold figures by −0.09 to −0.20 %. Every slow_cold and fast_hot figure but the listed one at 0 °C, 1.62 V is within ±0.65 %. The residual at the trim point moves by up to half a step with any change of the gain at ss, and the divider cannot place its grid finer than a step (above), so this was not tuned.
 
-**Cross corners.** The array does not track process skew as the single diode did. `signoff sim tb/crossings.toml stack --corner sf_cold_1v62,fs_cold_1v62` (each row's own sweep of temperature and supply at the crossing's process) gave at 0 °C, 1.62 V a fold margin of 48.5 mV on sf and a cascode margin of 33.9 mV on fs, where the single W=1.25 diode with the same switches holds the fold source at 48.4 to 49.0 mV on ss, sf and fs and leaves the cascode 46.6 mV on fs (scratch operating points). So the array's fold margin moves by 12 mV between sf and fs. Units of the cascode's L=0.5 in the same six by six array moved it by 6 mV (fold 37.8, 39.2 and 33.4 mV on ss, fs and sf at unit W=1.0, scratch), and three levels of twelve narrow units (W=0.45 to 0.55) put the fold source out of saturation. The cross corners are not in CI, and this stands in the crossing misses. The top-switch drop on sf is now 17.4 to 22.6 mV (21.2 to 28.8 mV before), still above 20 mV at 1.98 V. The stack bench's operating point still does not converge at fs, 100 °C, 1.98 V.
+**Cross corners.** The array leaves the fold and cascode split worse on the skewed corners than the single diode did (the cause, found in review D19, follows the figures). `signoff sim tb/crossings.toml stack --corner sf_cold_1v62,fs_cold_1v62` (each row's own sweep of temperature and supply at the crossing's process) gave at 0 °C, 1.62 V a fold margin of 48.5 mV on sf and a cascode margin of 33.9 mV on fs, where the single W=1.25 diode with the same switches holds the fold source at 48.4 to 49.0 mV on ss, sf and fs and leaves the cascode 46.6 mV on fs (scratch operating points). So the array's fold margin moves by 12 mV between sf and fs. Units of the cascode's L=0.5 in the same six by six array moved it by 6 mV (fold 37.8, 39.2 and 33.4 mV on ss, fs and sf at unit W=1.0, scratch), and three levels of twelve narrow units (W=0.45 to 0.55) put the fold source out of saturation. The cross corners are not in CI, and this stands in the crossing misses. The top-switch drop on sf is now 17.4 to 22.6 mV (21.2 to 28.8 mV before), still above 20 mV at 1.98 V. The stack bench's operating point still does not converge at fs, 100 °C, 1.98 V. The review (D19) compared the diode's V_SG with the cascode's at tt, ss, ff, sf and fs at 0 °C: the array follows the cascode within 4.0 mV over the five corners, the single device within 11.6 mV. So the array tracks the cascode better; the cascode loses margin on fs because the split is referred to VDD by a PMOS-only replica while V_G, set by the NMOS composite, rises 40 mV from 27 to 0 °C there. The single diode's V_SG fell about 10 mV on fs and happened to hand that back. A single device would bring back D10's 6.3 mV of V_T sigma; the fix is a PBC replica that follows V_G, or headroom found elsewhere.
 
+## Chopped offset at slow_cold: trace, and out_stage's input against B (out_stage, sum_mirror; taken out again)
+
+**Trace.** Scratch copies of the offset bench's deck at slow_cold (ss, 1.62 V, 0 °C, nominal devices, the deck and `.spiceinit` that `signoff sim signoff/thasense.toml offset --corner slow_cold --samples 0` leaves), one block replaced at a time, plain ngspice, PH with eleven rising edges in every window. The offset-reduction loop was frozen by holding its RUN input low after reset; the switches were ngspice switches without charge; the ideal out_stage input was a transconductance of 0.2 mS from V_SO − V_B into N, with MA's gate left on SO as a load.
+
+| change | offset (uV) | V_SO − V_B (mV) | V_GR − V_G (mV) |
+|---|---|---|---|
+| none (`signoff sim` gave −57.52 uV) | −57.5 | −1.133 | −1.131 |
+| offset-reduction loop frozen at its reset state | −50.8 | −1.133 | −1.131 |
+| ideal input chopper (1 kΩ switches) | −54.6 | −1.133 | −1.131 |
+| ideal feedback chopper (300 Ω switches) | −48.3 | −1.133 | −1.132 |
+| ideal output chopper, both halves (350 Ω top, 1 kΩ bottom) | −54.0 | −1.135 | −1.133 |
+| ideal out_stage input (SO held at B) | −21.4 | +0.003 | +0.004 |
+
+The level of SO against B gives −36 uV, not −22 uV: V_GR − V_G follows V_SO − V_B one for one, so both terms of the fit (about 18 and 14 uV/mV) count. The rest, about −21 uV, splits into the feedback chopper (−9 uV), the offset-reduction loop (−7 uV), the output chopper (−3.5 uV) and the input chopper (−3 uV). In the reset state (the operating point at the start of the transient) V_SO − V_B agrees with the chopped average within 0.001 mV, so operating points were used to size the fix. M1 carried 68.9 uA there and MA 67.4 uA.
+
+**Out_stage's input against B (review D11).** MA's current came from seven N-sink currents (two PBO units), M1's from the fold units less gm_in's tails and the orl plus gm_fb's tails, so their ratio moved with corner. Copying that mix into out_stage would still leave each copy's errors and the orl's and the cascodes' share. Fix: a second input device MB, with its gate on B (a new port of sum_mirror and out_stage), at MA's density and V_DS (its cascode MBC at MAC's density on NB), sets the N sink through a PMOS diode MPE at MPD's density, one finger MPF and an NMOS mirror MNE, MNS. N balances when MA carries 7/3 of MB's current, that is at V_SO = V_B, whatever M1 carries. Two things set the systematic rest: the PMOS fingers' V_SD (MPE runs at MPD's density, so SE sits at SD within 0.1 mV) and MPF's drain against MPM's (MNE and MNS at W/L 8 put NE within 15 mV of N, against 180 mV at W=8 L=8, where V_SO − V_B read −0.51 mV). The offset bench now prints V_SO − V_B over its zero-input window, and the project row circuit_so_level holds it within ±1 mV on nominal devices at the three corners (thasense architecture, "Signal path", asks for about 1 mV).
+
+| attempt | change | V_SO − V_B, nominal, tt / slow_cold / fast_hot (mV) | offset at slow_cold, nominal and 10 samples |
+|---|---|---|---|
+| before | MA from seven N-sink currents | −0.47 / −1.13 / +0.89 | −57.5 uV; −124.4 to −7.1 uV (sign-off run), 8 outside |
+| 1 | MA W=49 L=1 in seven fingers, MB W=21 L=1 (three of them), MPE W=48 L=2, MPF W=16 L=2, MNE and MNS W=32 L=4 | −0.06 / −0.10 / −0.03 | −24.4 uV; −131.8 to +61.4 uV, 4 outside; V_SO − V_B −2.87 to +2.47 mV (σ 1.74 mV) |
+| 2 | as 1 with more area: MA W=70 L=2 (fourteen W=5 L=2 fingers, M1's current at V_B), MB W=30 L=2 (six of them), MPM and MPF W=32 L=4 (an MPD finger's W/L at four times the area), MNE and MNS W=64 L=8 | +0.01 / −0.04 / +0.03 | −21.1 uV; −95.0 to +37.3 uV, 2 outside; V_SO − V_B −1.80 to +1.61 mV (σ 1.12 mV) |
+
+**Why attempt 1 spread more than before.** Over attempt 1's ten samples the offset fitted −23.5 uV + 34.3 uV/mV·(V_SO − V_B) within 9.6 uV rms, so the fix removed the systematic level but its random part (σ 1.74 mV) was larger than the old one. In the worst sample (2, −2.87 mV) the operating point gave the current ratios: MPD:MPM −0.70 %, MPE:MPF +1.17 %, MNS:MNE −0.20 %, together −2.07 % of MA's current, which at MA's gm/I of 15.8 /V is −1.3 mV; MA against MB gave the rest. The kit's V_T mismatch is 3.36 mV·um (nfet) and 5.86 mV·um (pfet) over √(W·L) of each instance, so the single W=16 L=2 PMOS fingers (1.0 mV each, about 1 % of current at their gm/I of 10 /V) and MB at 21 um² (0.73 mV) set most of it. Attempt 2 gives those devices area at the same W/L. MPD and MPM stay at L=2 and L=4: MPD's gate is the pole of the path from SO to N, and four times its area would bring that pole (near 80 MHz by estimate) close to the crossing of the local loop through the 1 pF Miller capacitor (about 25 MHz by estimate). MA at L=2 carried 43 % more current at W=98 than at W=49 L=1, so its W came down to 70.
+
+**Attempt 2 at the three corners.** `signoff sim signoff/thasense.toml offset --corner slow_cold --samples 10 -j 2` and `--corner tt,fast_hot --samples 10 -j 2` on commit 36f2686, schematic, PH with eleven rising edges in every run:
+
+| corner | offset, nominal (uV) | offset, 10 samples (uV) | V_SO − V_B, nominal; σ over samples (mV) | fit over the samples |
+|---|---|---|---|---|
+| tt | −20.8 (−27.5 before) | −44.0 to +0.2, all inside (−50.1 to −7.5 before) | +0.012; 1.12 | −21.3 uV + 11.8 uV/mV, 3.1 uV rms |
+| slow_cold | −21.1 (−57.5 before) | −95.0 to +37.3, 2 outside (−124.4 to −7.1 before) | −0.039; 1.12 | −21.5 uV + 34.4 uV/mV, 9.3 uV rms |
+| fast_hot | −28.1 (−22.2 before) | −44.9 to −12.0, all inside (−39.0 to −5.7 before) | +0.034; 1.12 | −28.7 uV + 8.7 uV/mV, 2.8 uV rms |
+
+The level costs three to four times as much at slow_cold as at the other corners. R_SO there is 1.85 MΩ against 6.9 and 9.5 MΩ at tt and fast_hot (sum_mirror bench), which points to the conductances at SO through which V_SO − V_B and V_GR − V_G act: the cascodes at 1.62 V and 0 °C sit 50 to 60 mV from their edges.
+
+**Attempt 2 against the row.** Its ten samples fitted −21.5 uV + 34.4 uV/mV·(V_SO − V_B) within 9.3 uV rms. The row is still missed at slow_cold. With the fit's slope and ten samples inside ±50 uV at about two sigma, the random V_SO − V_B has to come down to about 0.3 mV rms while the −21 uV of systematic (the feedback chopper, the offset-reduction loop and the two other choppers, from the trace) stays, or to about 0.65 mV rms once that is taken out. Every further step of area in MB, MPE or MA costs either B-path current (MB's density is M1's, so its current grows with its area) or capacitance at SO and SD. The row stays listed.
+
+**Other rows on attempt 2.** `signoff sim` on commit 36f2686, schematic, nominal devices, PH chopping in every chopped run. "Before" is the last sign-off figure where one was at hand; the rest were not run again on the old circuit.
+
+| row (limit) | before | attempt 2 |
+|---|---|---|
+| function_typical, tt (±2 %) | +1.85 % | +1.865 % |
+| function_supply, tt, 1.62 and 1.98 V (±5 %) | | +1.476, +2.030 % |
+| power, tt (≤ 1.0 mW) | | 0.926 mW (MB and the N-sink path add about 40 uA) |
+| cmrr, tt / slow_cold / fast_hot (≥ 80 dB) | | 88.6 / 85.5 / 89.5 dB |
+| phase margin and loop gain, slow_cold | 86.5°, 85.9 dB | 85.5°, 84.4 dB |
+| output_chopper_charge (±0.3 fC) | | +0.032 to +0.061 fC |
+| switched drain capacitance, CL and CR / D3 and D4 (≤ 100 fF) | | 93.2 / 27.6 fF worst |
+| mirror_so_level_zero, sum_mirror bench (±1 mV) | | −0.035 to +0.066 mV |
+| held nonlinearity, slow_cold, phases A and B (≤ 0.1 % of full scale) | 0.045 % | 0.045 %, both phases |
+| start-up, slow_cold (≤ 50 us) | 3 us | 3 us |
+| out_stage gain (≥ 48 dB), input shift (±5 mV) | | 77.6 to 78.5 dB, −0.14 mV worst |
+| inner-loop margin (≥ 55°) | | 78.0° to 83.6° |
+
+**MA's margin at L=2.** The stack bench (`signoff sim signoff/thasense.toml stack --corner slow_cold --at temp=0 --at vdd=1.62`) read stack_margin_out_input at 43.0 mV on commit 36f2686, against 64.8 mV before: MA at L=2 has a larger V_DSAT at the same current, and MAC (W=100) held its drain where MA at L=1 needed it. Fix: MAC at W=200 and MBC at W=84 (MAC's density), whose lower V_GS raises SA; MA then has 73.0 mV and MAC 116 mV at slow_cold, 0 °C, 1.62 V. The other stack rows read as before (fold 48.6 mV, eps_drift −0.379 %, mirror_transfer_in_drift −0.514 %, all listed). On nominal devices (`signoff sim ... offset --corner tt,slow_cold,fast_hot --samples 0`, commit b7acee7) the offset is −20.9, −20.9 and −28.1 uV at tt, slow_cold and fast_hot (−20.8, −21.1 and −28.1 uV before the change) and V_SO − V_B +0.021, −0.028 and +0.042 mV; function_typical is +1.863 %; the phase margin is 85.8° with 84.5 dB of loop gain, out_stage's gain 78.7 dB and the inner-loop margin 82.6°. The ten-sample runs above were not repeated with the wider cascodes.
+
+function_typical rose by about 0.015 % (not traced; the row keeps 0.135 % of margin). CMRR was run on nominal devices only. Operating points of the whole circuit at slow_cold from five starting guesses (none, every listed node low, every one high, alternating, OUT and N high; 39 nodes of the summing path, out_stage, bias and orl) reached the same state: OUT 0.29996 V, V_SO − V_B −0.0394 mV, N 0.6550 V, within 10 nV. MB's path has no loop of its own: B comes from the summing mirror, NB from the PBO units, so nothing in it can hold itself off.
+
+**Taken out again.** Merged with the 36-unit PBC diode, the comparison gave −54.9 to +7.5 uV at slow_cold over the ten samples (two outside ±50 uV, −21.4 uV nominal; `signoff sim signoff/thasense.toml offset --corner slow_cold --samples 10`, schematic), and function_typical +1.451 % at tt. In the clean-clone CI run of that merge (commit 9272c56), though, the stack bench's operating point did not converge at 100 °C at any of the three corners, nor at fast_hot's own conditions. ngspice fell back on its transient operating point, the bench copies came off their branch currents, and every stack row lost its figure there. The same deck with the old out_stage converged (tt, 100 °C, 1.98 V, scratch run: fold 70.9 mV, eps_drift +0.064 %). Feeding the bench's DC servo into EL and ER as a pair did not help. A row that was met cannot be left unmeasured, so the change was taken out of the circuit. Its netlists stay in this repository's history (commits 36f2686 and b7acee7, merged in 66b7085 and reverted after it), with the review of it (design review D18, D20, D22 and D23), until the stack bench holds a DC state with it at 100 °C.
