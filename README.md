@@ -22,7 +22,7 @@ This is revision 2 of the first cut: every block is transistors on the kit's dev
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet). Rows marked A come from the sign-off run `signoff run signoff/thasense.toml` of 2026-12-26 on commit 6449dc1, before the PBC diode array, the top switches of W=26, the divider's shift and the settled gain windows (design review D10, D14, D17); they were not run again on the present circuit. Rows marked B come from `signoff sim signoff/thasense.toml BENCH --corner tt,slow_cold,fast_hot` on the present circuit. Rows marked C come from `signoff sim` runs on the circuit with the PBC diode array, W=26 switches and the divider's shift, before the settled gain windows, which read the gain at slow_cold about 0.16 % higher and at tt about 0.04 % higher. Every chopped figure comes from a run in which PH was seen to chop. The corners are tt (1.8 V, 27 °C, common mode 1.15 V), slow_cold (ss, 1.62 V, 0 °C, 1.0 V) and fast_hot (ff, 1.98 V, 100 °C, 1.3 V). Rows with mismatch use 10 fixed-seed samples.
+Every figure is from the schematic (no layout is drawn yet). Rows marked A come from the sign-off run `signoff run signoff/thasense.toml` of 2026-12-26 on commit 6449dc1, before the PBC diode array, the top switches of W=26, the divider's shift and the settled gain windows (design review D10, D14, D17); they were not run again on the present circuit. Rows marked B come from `signoff sim signoff/thasense.toml BENCH --corner tt,slow_cold,fast_hot` on the present circuit, and the offset from the clean reference run that `signoff run signoff/thasense.toml --only faults` makes (commit a7d4f87, stopped after the offset bench). Rows marked C come from `signoff sim` runs on the circuit with the PBC diode array, W=26 switches and the divider's shift, before the settled gain windows, which read the gain at slow_cold about 0.16 % higher and at tt about 0.04 % higher. Every chopped figure comes from a run in which PH was seen to chop. The corners are tt (1.8 V, 27 °C, common mode 1.15 V), slow_cold (ss, 1.62 V, 0 °C, 1.0 V) and fast_hot (ff, 1.98 V, 100 °C, 1.3 V). Rows with mismatch use 10 fixed-seed samples.
 
 | row | limit | tt | slow_cold | fast_hot | bench, run |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure is from the schematic (no layout is drawn yet). Rows marked A come 
 | trimmed gain error, typical, mismatch | ±0.3% | −0.17 to +0.16% | | | trim, A |
 | trimmed gain error at 0, 27 and 100 °C | ±1% | −0.13 to +0.23% | −1.37, −0.64, −0.16% | −0.24 to −0.01% | trim, C |
 | trimmed gain error at 1.62 V and 1.98 V (project row) | ±1% | −0.23%, +0.27% | −1.37%, −0.18% | −0.27%, −0.01% | trim, C |
-| chopped input offset, mismatch | ±50 uV | −50.1 to −7.5 uV | −124.4 to −7.1 uV (−60.1 uV nominal, C) | −39.0 to −5.7 uV | offset, A |
+| chopped input offset, mismatch | ±50 uV | −48.2 to −7.2 uV (B) | −121.9 to −12.8 uV (B) | −39.0 to −5.7 uV (A; −35.0 to −3.6 uV over five samples, B) | offset |
 | DC CMRR, mismatch | ≥ 80 dB | 87.3 to 88.6 dB | 83.6 to 85.3 dB | 88.7 to 89.8 dB | cmrr, A |
 | nonlinearity, held in phase A and B | ≤ 0.1% FS | 0.003% | 0.045% | 0.004% | linearity, A (slow_cold also C) |
 | closed-loop bandwidth (row at the slow corner) | ≥ 200 kHz | | 238.6 kHz | | bandwidth, A |
@@ -51,7 +51,7 @@ Every figure is from the schematic (no layout is drawn yet). Rows marked A come 
 | output ripple, mismatch (stretch) | ≤ 5 mVpp | | | 6.3 to 8.0 mVpp | ripple, A |
 | input noise at the chopping frequency, held (stretch, estimate from .noise) | ≤ 40 nV/√Hz | 413 | 450 | 386 | noise, A |
 
-At tt and fast_hot every row of the specification is met in the runs above, except the chopped offset at tt, where one sample of ten read −50.1 uV in run A. At slow_cold the summing stack fits at 1.62 V with M5 in the linear region, every device of the stacks keeps at least 50 mV on nominal devices, and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met. Still missed there: the trimmed gain at 0 °C and 1.62 V, the chopped offset, and the fold and cascode margins over the mismatch samples (three or four of ten below 50 mV). A comparison of SO with B in out_stage brought the offset at slow_cold to −54.9 to +7.5 uV, but was taken out again because the stack bench lost its operating point at 100 °C with it (design notes). The design notes take each miss apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
+At tt and fast_hot every row of the specification is met in the runs above; the chopped offset at tt reads −48.2 to −7.2 uV on the present circuit. At slow_cold the summing stack fits at 1.62 V with M5 in the linear region, every device of the stacks keeps at least 50 mV on nominal devices, and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met. Still missed there: the trimmed gain at 0 °C and 1.62 V, the chopped offset, and the fold and cascode margins over the mismatch samples (three or four of ten below 50 mV). A comparison of SO with B in out_stage brought the offset at slow_cold to −54.9 to +7.5 uV, but was taken out again because the stack bench lost its operating point at 100 °C with it (design notes). The design notes take each miss apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
 
 ## Pins
 
