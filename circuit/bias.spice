@@ -24,11 +24,11 @@ XMPC1 YC PBS VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=4 nf=2 ad=5.22 as=10.44 pd=3
 * PBC diode, 36 units of W=1.5 L=0.7, six in series by six in parallel. The array keeps
 * sigma(V_T) near 1 mV, and as a stack it needs a wider unit than a single device would.
 XMPC2_1 PC1 PBC YC VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ unit W=1.5: fold and cascode margins alike at slow_cold
-XMPC2_2 PC2 PBC PC1 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
-XMPC2_3 PC3 PBC PC2 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
-XMPC2_4 PC4 PBC PC3 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
-XMPC2_5 PC5 PBC PC4 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
-XMPC2_6 PBC PBC PC5 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32
+XMPC2_2 PC2 PBC PC1 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ as XMPC2_1
+XMPC2_3 PC3 PBC PC2 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ as XMPC2_1
+XMPC2_4 PC4 PBC PC3 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ as XMPC2_1
+XMPC2_5 PC5 PBC PC4 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ as XMPC2_1
+XMPC2_6 PBC PBC PC5 VDD sky130_fd_pr__pfet_01v8 W=9 L=0.7 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 $ as XMPC2_1
 * NBC: level at which the gm_in tail regulators hold the bottom devices' drains.
 * An NBT unit follows a diode at 11 times its density, so NBC is the NBT unit's
 * V_DSAT + 70 mV whatever the corner; R only sets the follower's current. NBG

@@ -14,9 +14,9 @@ XMCR CR PBC DR VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92 pd=
 * Each node meets one switch turning off and a matched one turning on at every
 * transition, so their gate charges cancel there.
 XSAL CL OAB G VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ 10 mV at slow_cold (W=30 puts C_d at CL above 100 fF)
-XSAR CR OAB GR VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
-XSBL CL OBB GR VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
-XSBR CR OBB G VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16
+XSAR CR OAB GR VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ as XSAL
+XSBL CL OBB GR VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ as XSAL
+XSBR CR OBB G VDD sky130_fd_pr__pfet_01v8 W=26 L=0.15 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ as XSAL
 
 Cw_DL DL VDD 10f $ wire estimate
 Cw_DR DR VDD 10f $ wire estimate
