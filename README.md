@@ -38,7 +38,7 @@ Every figure is from the schematic (no layout is drawn yet). Rows marked A come 
 | supply power, reference included | ≤ 1.0 mW | 0.854 mW | | | power, B |
 | phase margin, held; loop gain A·β (project row, ≥ 54 dB) | ≥ 55° | 85.9°, 88.8 dB | 86.4°, 86.1 dB (C) | 84.8°, 90.6 dB | stability, A |
 | output stage's inner loop margin (project row) | ≥ 55° | 72.9° | 75.6° | 68.7° | inner_loop, A |
-| start-up, VDD ramped with the rail applied, orl settled | ≤ 50 us | 2 us | 3 us (also C) | 1 us | startup, A |
+| start-up, VDD ramped over 10 us (0 at 2 us, full at 12 us) with the rail applied, RST_N released at 13 us, orl settled: from VDD at 90 % to OUT's chop-period mean within 1 % of its final value; a faster ramp takes longer, as the bias lines charge after VDD is up | ≤ 50 us | 2 us | 3 us (also C) | 1 us | startup, A |
 | residual raw offset after the orl, mismatch (project row) | ±0.5 mV | −0.17 to +0.14 mV | −0.17 to +0.18 mV | −0.16 to +0.13 mV | orl, A |
 | orl settling from reset, mismatch (project row) | ≤ 20 us | 2.5 to 9.5 us | 2.5 to 10.5 us | 2.5 to 7.5 us | orl, A |
 | gm·R, input / feedback pair | ≥ 10 | 13.6 / 13.2 | 15.6 / 15.4 | 11.0 / 11.0 | transconductors, A |
@@ -48,10 +48,10 @@ Every figure is from the schematic (no layout is drawn yet). Rows marked A come 
 | the same over the mismatch samples at 0 °C and 1.62 V (project rows) | ≥ 50 mV | | 47.1 to 56.7 / 47.8 to 54.3 mV | | stack, C |
 | V_DS5/V_DSAT5, M5 linear (project row) | ≤ 0.7 | 0.60 | 0.60 | 0.61 | stack, B |
 | drift of ε_X − ε_DL and of xfer_in from 27 °C, 1.8 V (project rows) | ±0.3% | −0.21 to +0.12%; −0.33 to +0.30% | −0.30 to +0.12%; −0.43 to +0.33% | −0.16 to +0.12%; −0.27 to +0.27% | stack, B |
-| output ripple, mismatch (stretch) | ≤ 5 mVpp | | | 6.3 to 8.0 mVpp | ripple, A |
+| output ripple at 20 mV input, mismatch (stretch); larger toward full scale | ≤ 5 mVpp | | | 6.3 to 8.0 mVpp | ripple, A |
 | input noise at the chopping frequency, held (stretch, estimate from .noise) | ≤ 40 nV/√Hz | 413 | 450 | 386 | noise, A |
 
-At tt and fast_hot every row of the specification is met in the runs above; the chopped offset at tt reads −48.2 to −7.2 uV on the present circuit. At slow_cold the summing stack fits at 1.62 V with M5 in the linear region, every device of the stacks keeps at least 50 mV on nominal devices, and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met. Still missed there: the trimmed gain at 0 °C and 1.62 V, the chopped offset, and the fold and cascode margins over the mismatch samples (three or four of ten below 50 mV). A comparison of SO with B in out_stage brought the offset at slow_cold to −54.9 to +7.5 uV, but was taken out again because the stack bench lost its operating point at 100 °C with it (design notes). The design notes take each miss apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
+At the tt corner itself (1.8 V, 27 °C) and at fast_hot every row of the specification is met in the runs above; the chopped offset at tt reads −48.2 to −7.2 uV on the present circuit, but on typical devices at 0 °C it fails, worst at 1.62 V. At slow_cold the summing stack fits at 1.62 V with M5 in the linear region, every device of the stacks keeps at least 50 mV on nominal devices, and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met. Still missed there: the trimmed gain at 0 °C and 1.62 V, the chopped offset, and the fold and cascode margins over the mismatch samples (three or four of ten below 50 mV). A comparison of SO with B in out_stage brought the offset at slow_cold to −54.9 to +7.5 uV, but was taken out again because the stack bench lost its operating point at 100 °C with it (design notes). The design notes take each miss apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
 
 ## Pins
 
