@@ -51,7 +51,7 @@ Every figure is from the schematic (no layout is drawn yet). Rows marked A come 
 | output ripple at 20 mV input, mismatch (stretch); larger toward full scale | ≤ 5 mVpp | | | 6.3 to 8.0 mVpp | ripple, A |
 | input noise at the chopping frequency, held (stretch, estimate from .noise) | ≤ 40 nV/√Hz | 413 | 450 | 386 | noise, A |
 
-At the tt corner itself (1.8 V, 27 °C) and at fast_hot every row of the specification is met in the runs above; the chopped offset at tt reads −48.2 to −7.2 uV on the present circuit, but on typical devices at 0 °C it fails, worst at 1.62 V. At slow_cold the summing stack fits at 1.62 V with M5 in the linear region, every device of the stacks keeps at least 50 mV on nominal devices, and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met. Still missed there: the trimmed gain at 0 °C and 1.62 V, the chopped offset, and the fold and cascode margins over the mismatch samples (three or four of ten below 50 mV). A comparison of SO with B in out_stage brought the offset at slow_cold to −54.9 to +7.5 uV, but was taken out again because the stack bench lost its operating point at 100 °C with it (design notes). The design notes take each miss apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
+At the tt corner itself (1.8 V, 27 °C) and at fast_hot every binding row of the specification is met in the runs above; the chopped offset at tt reads −48.2 to −7.2 uV on the present circuit, but on typical devices at 0 °C it fails, worst at 1.62 V. At slow_cold the summing stack fits at 1.62 V with M5 in the linear region, every device of the stacks keeps at least 50 mV on nominal devices, and the function, nonlinearity, bandwidth, CMRR, phase margin and start-up rows are met. Still missed there: the trimmed gain at 0 °C and 1.62 V, the chopped offset, and the fold and cascode margins over the mismatch samples (three or four of ten below 50 mV). A comparison of SO with B in out_stage brought the offset at slow_cold to −54.9 to +7.5 uV, but was taken out again because the stack bench lost its operating point at 100 °C with it (design notes). The design notes take each miss apart, and the design review lists the open faults. `doc/crossings.md` has the block benches at the cross corners. The unmet rows and the parts not built yet are listed with their best figures in `signoff/pending`.
 
 ## Pins
 
