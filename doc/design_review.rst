@@ -363,5 +363,10 @@ The first change was taken out of the circuit after this review: in the clean-cl
      - minor
      - For the drawn core: route B and SO as a shielded pair, with a B pin on sum_mirror.
      - Layout work (listed under layout), if the comparison comes back.
+   * - D24
+     - The offset bench runs typical devices only at 1.8 V and 27 °C; on typical devices at 0 °C the offset fails, worst at 1.62 V.
+     - serious
+     - Not fixed; as the offset row.
+     - No project run yet. Listed (offset).
 
 The reviewer found no latch, second DC state or start-up fault in the comparison of SO with B: OUT came back from both rails at slow_cold and fast_hot with PH chopping, start-up at fast_hot took 1 us, B carries gate capacitance only, the inner loop kept 77.3 to 91.5° over the three corners at OUT of 0.2, 0.7 and 1.3 V, the main loop 83.2° with 90.6 dB at fast_hot, and power at tt was 0.929 mW. V_SO − V_B at sf and fs, 0 °C, 1.62 V read +0.22 and −0.15 mV (−1.39 mV on sf before). The trim search takes β from the generator, so it follows the shift. Not checked in the review: anything with mismatch, the trim search, linearity, bandwidth, CMRR, noise, the sum_mirror bench after the change, start-up at slow_cold and with a slow supply ramp, reset and hold during operation, overload at sf and fs, and anything extracted.
