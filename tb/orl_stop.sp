@@ -22,7 +22,7 @@ Vdiff vdiff 0 pwl(0 0 28.75u 0 28.76u 20m 35.25u 20m 35.26u 0 46.25u 0 46.26u 20
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.ph) v(xdut.run) v(xdut.xorl.rune)
-tran 5n 82u
+tran 50n 82u
 
 let sent = -1e30
 let vdd_set = v(vdd)[0]

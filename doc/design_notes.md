@@ -40,7 +40,9 @@ A trial of trtol=3 with breakpoints after the clock edges lost periods in a whol
 | trtol=3, clock with breakpoints | chopped | 32 037 | −27.463 | 20.3729 |
 | as above, bypass=1 | chopped | 32 838 | −40.906 | 20.3563 |
 
-KLU in place of Sparse 1.3 took the same iterations and 4 % less time. Device evaluation, not the matrix, sets the cost.
+KLU in place of Sparse 1.3 took the same iterations and 4 % less time on the circuit of that table. On the present circuit, in scratch copies of the offset bench's runs (trtol=1, six runs sharing the machine), KLU gave the same figures to every printed digit and took less time: tt 192 s against 154 s, slow_cold sample 1 178 s against 131 s, fast_hot sample 1 151 s against 132 s. The held linearity sweep at tt took 595 s against 844 s. The configuration now sets `klu` beside trtol=1. Device evaluation still sets most of the cost.
+
+A looser reltol (2e-3) took 23 to 36 % fewer iterations again, and moved the offset by 0.07 to 0.5 uV. It loosens the truncation test as trtol=2 would, between trtol=1 and the trtol=3 that lost a PH period in a whole run, so it is not used.
 
 **Breakpoints after the clock edges, with trtol=3: not kept.** After a clock edge the next source breakpoint is 499 ns away, so with a loose tolerance ngspice takes long steps across the few hundred picoseconds in which a kit flip-flop's latch regenerates. A trial clock had extra points on its flat parts 0.2, 0.5, 1, 2, 4, 8 and 16 ns after each edge, so that each point, as a breakpoint, capped the step at a tenth of the gap to the next.
 
@@ -66,7 +68,7 @@ The step is about 810 mV, so the old window (2.9 to 6.9 us after the step) read 
 
 The offset bench uses its gain only to refer OUT to the input, so its second window stays 2.9 to 4.9 us after the step (about 0.3 % of the gain at slow_cold, 0.4 uV at −120 uV). The cmrr bench's common-mode step left about 12 uV at OUT 3 to 4 us after it at slow_cold. After that, OUT carried a pattern with a 3 us period of about ±10 uV. So its second window stays 3 us after the step and 4 periods long, and only the first window and the start moved.
 
-**orl_stop stays at a 5 ns step.** The stand-in circuit of the orl_stop bench's test now draws its stop windows from a source, so that their edges are breakpoints; with that, its known answers held at a 50 ns step as well. On the whole circuit at tt (trtol=3 with the trial clock), though, a 50 ns step left RUNE low after the first restart (−0.05 V at 39 us), and the bench gave no figure. The bench keeps its 5 ns limit.
+**orl_stop at a 50 ns step.** The stand-in circuit of the orl_stop bench's test draws its stop windows from a source, so that their edges are breakpoints; with that, its known answers hold at a 50 ns step. On the whole circuit at tt with trtol=3 and the trial clock, a 50 ns step left RUNE low after the first restart (−0.05 V at 39 us), and the bench gave no figure. With trtol=1 and the pulse clock, the whole-circuit run at tt on nominal devices gave every figure at 50 ns as at 5 ns (hold delays 1.671 and 1.663 us against 1.664 and 1.662 us, stopped-clock gains −0.0006 and +0.0030 % against +0.0002 and +0.0031 %) in 210 s against 356 s. The bench now steps at most 50 ns, as the other chopped benches do.
 
 **Held nonlinearity sweep.** In the linearity bench, every DC point fell back to gmin stepping, even with 50 nV steps, and with itl2 up to 2000, KLU, a larger abstol, vntol or reltol, rshunt, or chop_ctrl, chop_drv, orl, fb_div or the choppers replaced by ideal parts. A 111-point sweep took about 20 minutes at tt with other runs sharing the machine. The cause is not found. The sweep now steps 1 mV (56 points a phase), which halves the time. At tt, the 5 mV steps of a trial read 0.00272 % against 0.00297 % at 0.5 mV.
 
