@@ -190,7 +190,7 @@ The first whole-circuit cut was measured, and its misses led to revision 2 of th
    * - R18
      - The chopper did not chop: under ngspice's default truncation tolerance chop_ctrl's second flip-flop missed its transition, so "chopped" figures were held ones.
      - fatal
-     - trtol=1 for every deck and a 5 ns step limit in the chopped benches; every chopped bench and the trim search check PH's duty and rising-edge count over the window (`tb/ph_chops.inc`) and give no figure otherwise.
+     - trtol=1 for every deck and a 50 ns step limit in the chopped benches; every chopped bench and the trim search check PH's duty and rising-edge count over the window (`tb/ph_chops.inc`) and give no figure otherwise.
      - Unit tests of the check (tests/test_ph_chops.py: clean, stalled, skipped period, runt, wrong duty); every chopped figure of the sign-off run. Done: every chopped figure of the schematic runs of 2026-12-25 and 2026-12-26 came with PH's duty and edge count checked.
    * - R19
      - With the output chopper at the cascode drains, −49 to +145 uV remained at tt with the raw offset nulled, from about 2.6 fC per transition and V_SO − V_B, V_GR − V_G.

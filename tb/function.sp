@@ -1,6 +1,8 @@
 * thasense function: chopped closed-loop gain at the middle trim code
 .include circuit/thasense.spice
 .include tb/fixture.spice
+* KLU solver: the same figures in less time (design notes, CI time)
+.options klu
 .param code=16
 
 Vvdd vdd 0 dc {vdd}

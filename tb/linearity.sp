@@ -1,6 +1,8 @@
 * thasense linearity: deviation from the least-squares line, chopper held in phase A and in phase B
 .include circuit/thasense.spice
 .include tb/fixture.spice
+* KLU solver: the same figures in less time (design notes, CI time)
+.options klu
 .param code=16
 .param hold=0
 

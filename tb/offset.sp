@@ -1,6 +1,8 @@
 * thasense offset: untrimmed chopped input offset
 .include circuit/thasense.spice
 .include tb/fixture.spice
+* KLU solver: the same figures in less time (design notes, CI time)
+.options klu
 .param code=16
 
 Vvdd vdd 0 dc {vdd}

@@ -1,6 +1,8 @@
 * thasense ripple: output chop ripple, peak to peak, after settling
 .include circuit/thasense.spice
 .include tb/fixture.spice
+* KLU solver: the same figures in less time (design notes, CI time)
+.options klu
 .param code=16
 
 Vvdd vdd 0 dc {vdd}

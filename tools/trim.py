@@ -251,6 +251,8 @@ def trim_deck(header, netlist, root):
 .include {netlist}
 .include {root}/circuit/thasense.spice
 .include {root}/tb/fixture.spice
+* KLU solver: the same figures in less time (design notes, CI time)
+.options klu
 .param code={MIDDLE_CODE}
 
 Vvdd vdd 0 dc {{vdd}}
