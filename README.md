@@ -93,4 +93,4 @@ make crossings                        # each block's shortest bench at the cross
 
 The last line of `signoff run` gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the run exits 0 but nothing is signed off; SIGNOFF FAIL means a failure outside that list.
 
-CI (`.ci/run`) installs pytest and runs `make test` on a clean clone, and prints its own wall time in its last line. Its clean-clone run of 2026-12-26 on commit 9272c56 spent 4391 s in the spec check on 8 cores, against an aim of 30 minutes for the whole of CI; every bench run took about twice as long as in the earlier clean-clone run (2766 s in all), with a review's scratch runs on one core. The trim rows, the benches with ten samples at three corners and the held linearity sweep take most of it. That run's circuit had out_stage's comparison with B, which was taken out after it (design notes).
+CI (`.ci/run`) installs pytest and runs `make test` on a clean clone, and prints its own wall time in its last line. Its clean-clone run of 2026-12-27 on commit b6166c8 took 4186 s in all on 8 cores (spec check 3712 s, faults 398 s), against an aim of 30 minutes for the whole of CI; the run before it, without the KLU solver in the chopped benches and with orl_stop at a 5 ns step, took 6661 s (design notes, CI time). The trim rows, the benches with ten samples at three corners and the orl benches take most of it.
