@@ -1,7 +1,7 @@
 * thasense cmrr: chopped output shift as the common mode moves from 1.0 to 1.3 V
 .include circuit/thasense.spice
 .include tb/fixture.spice
-* KLU solver: the same figures in less time (design notes, CI time)
+* KLU solver, for speed; its figures against Sparse 1.3: design notes, CI time
 .options klu
 .param code=16
 

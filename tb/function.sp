@@ -1,7 +1,7 @@
 * thasense function: chopped closed-loop gain at the middle trim code
 .include circuit/thasense.spice
 .include tb/fixture.spice
-* KLU solver: the same figures in less time (design notes, CI time)
+* KLU solver, for speed; its figures against Sparse 1.3: design notes, CI time
 .options klu
 .param code=16
 

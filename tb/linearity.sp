@@ -1,7 +1,7 @@
 * thasense linearity: deviation from the least-squares line, chopper held in phase A and in phase B
 .include circuit/thasense.spice
 .include tb/fixture.spice
-* KLU solver: the same figures in less time (design notes, CI time)
+* KLU solver, for speed; its figures against Sparse 1.3: design notes, CI time
 .options klu
 .param code=16
 .param hold=0

@@ -251,7 +251,7 @@ def trim_deck(header, netlist, root):
 .include {netlist}
 .include {root}/circuit/thasense.spice
 .include {root}/tb/fixture.spice
-* KLU solver: the same figures in less time (design notes, CI time)
+* KLU solver, for speed; its figures against Sparse 1.3: design notes, CI time
 .options klu
 .param code={MIDDLE_CODE}
 
