@@ -40,9 +40,9 @@ A trial of trtol=3 with breakpoints after the clock edges lost periods in a whol
 | trtol=3, clock with breakpoints | chopped | 32 037 | −27.463 | 20.3729 |
 | as above, bypass=1 | chopped | 32 838 | −40.906 | 20.3563 |
 
-KLU in place of Sparse 1.3 took the same iterations and 4 % less time on the circuit of that table. On the present circuit, in scratch copies of the offset bench's runs (trtol=1, six runs sharing the machine), KLU gave the same figures to every printed digit and took less time: tt 192 s against 154 s, slow_cold sample 1 178 s against 131 s, fast_hot sample 1 151 s against 132 s. The held linearity sweep at tt took 595 s against 844 s. Device evaluation still sets most of the cost.
+KLU in place of Sparse 1.3 took the same iterations and 4 % less time on the circuit of that table. On the present circuit, in scratch copies of the offset bench's runs (trtol=1, six runs sharing the machine), KLU gave the same figures to every printed digit and took less time: with KLU, tt 154 s against 192 s with Sparse 1.3, slow_cold sample 1 131 s against 178 s, fast_hot sample 1 132 s against 151 s. The held linearity sweep at tt took 595 s with KLU against 844 s. Device evaluation still sets most of the cost.
 
-**KLU only in benches whose figures it was seen to keep.** With `klu` beside trtol=1 for every run, a clean-clone CI run (on 897a5dd) lost two benches. The orl_noreset runs, whose VDD ramps from 0 V, ran over 20 minutes and were stopped; a scratch copy of the tt run needed 94 s for its first 16 us with Sparse 1.3 and more than 5 minutes with KLU. The inner_loop bench found no operating point at tt at its third output level. KLU has no absolute pivot tolerance, which these near-singular matrices need. Worse, the stand-in circuits of the orl and orl_stop bench tests, built of behavioural sources, gave a wrong solution under KLU with no error: VDD read 0 V and other nodes held the values of their neighbours, so the tests failed. The configuration therefore keeps Sparse 1.3, and only these decks set `.options klu` themselves: offset (the same figures to every printed digit at tt, slow_cold and fast_hot sample 1, scratch runs), the trim search (in that run, the same gains to five decimals as in the previous CI run), ripple (in that run, the same range over the ten samples, 5.7492 to 8.9485 mVpp), linearity (0.0029440 against 0.0029441 % at tt), and cmrr and function, which have offset's structure: the whole circuit, controlled sources at the input and one transient from a settled operating point.
+**KLU only in six benches.** With `klu` beside trtol=1 for every run, a clean-clone CI run (on 897a5dd) lost two benches. The orl_noreset runs, whose VDD ramps from 0 V, ran over 20 minutes and were stopped; a scratch copy of the tt run needed 94 s for its first 16 us with Sparse 1.3 and more than 5 minutes with KLU. The inner_loop bench found no operating point at tt at its third output level. KLU has no absolute pivot tolerance, which these near-singular matrices need. Worse, the stand-in circuits of the orl and orl_stop bench tests, built of behavioural sources, gave a wrong solution under KLU with no error: VDD read 0 V and other nodes held the values of their neighbours, so the tests failed. The configuration therefore keeps Sparse 1.3, and only these decks set `.options klu` themselves: offset (the same figures to every printed digit at tt, slow_cold and fast_hot sample 1, scratch runs), the trim search (in that run, the same gains to five decimals as in the previous CI run), ripple (in that run, the same range over the ten samples, 5.7492 to 8.9485 mVpp), linearity (0.0029440 against 0.0029441 % at tt), and cmrr and function, which have offset's structure: the whole circuit, controlled sources at the input and one transient from a settled operating point.
 
 A looser reltol (2e-3) took 23 to 36 % fewer iterations again, and moved the offset by 0.07 to 0.5 uV. It loosens the truncation test as trtol=2 would, between trtol=1 and the trtol=3 that lost a PH period in a whole run, so it is not used.
 
